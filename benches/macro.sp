@@ -64,7 +64,7 @@ meas tran trim_bit3 find v(trim3) at=$&t_trim
 meas tran trim_bit2 find v(trim2) at=$&t_trim
 meas tran trim_bit1 find v(trim1) at=$&t_trim
 meas tran trim_bit0 find v(trim0) at=$&t_trim
-let trim_code = 32*(trim_bit5 > 0.6) + 16*(trim_bit4 > 0.6) + 8*(trim_bit3 > 0.6) + 4*(trim_bit2 > 0.6) + 2*(trim_bit1 > 0.6) + (trim_bit0 > 0.6)
+let trim_code = 32*(trim_bit5 gt 0.6) + 16*(trim_bit4 gt 0.6) + 8*(trim_bit3 gt 0.6) + 4*(trim_bit2 gt 0.6) + 2*(trim_bit1 gt 0.6) + (trim_bit0 gt 0.6)
 echo "trim_code = $&trim_code"
 
 * CODES
@@ -89,8 +89,8 @@ while count <= 6
   meas tran bit2 find v(data2) at=$&t_read
   meas tran bit1 find v(data1) at=$&t_read
   meas tran bit0 find v(data0) at=$&t_read
-  let code = 512*(bit9 > 0.6) + 256*(bit8 > 0.6) + 128*(bit7 > 0.6) + 64*(bit6 > 0.6) + 32*(bit5 > 0.6)
-  let code = code + 16*(bit4 > 0.6) + 8*(bit3 > 0.6) + 4*(bit2 > 0.6) + 2*(bit1 > 0.6) + (bit0 > 0.6)
+  let code = 512*(bit9 gt 0.6) + 256*(bit8 gt 0.6) + 128*(bit7 gt 0.6) + 64*(bit6 gt 0.6) + 32*(bit5 gt 0.6)
+  let code = code + 16*(bit4 gt 0.6) + 8*(bit3 gt 0.6) + 4*(bit2 gt 0.6) + 2*(bit1 gt 0.6) + (bit0 gt 0.6)
   echo "code_$&count = $&code"
   let count = count + 1
 end

@@ -76,7 +76,7 @@ meas tran code3 find v(trim3) at=$&t_code
 meas tran code2 find v(trim2) at=$&t_code
 meas tran code1 find v(trim1) at=$&t_code
 meas tran code0 find v(trim0) at=$&t_code
-let trim_code = 32*(code5 > 0.6) + 16*(code4 > 0.6) + 8*(code3 > 0.6) + 4*(code2 > 0.6) + 2*(code1 > 0.6) + (code0 > 0.6)
+let trim_code = 32*(code5 gt 0.6) + 16*(code4 gt 0.6) + 8*(code3 gt 0.6) + 4*(code2 gt 0.6) + 2*(code1 gt 0.6) + (code0 gt 0.6)
 echo "trim_code = $&trim_code"
 let ready_us = t_ready * 1e6
 echo "ready_us = $&ready_us"
@@ -95,7 +95,7 @@ meas tran ref_c find v(comp_ref) at=$&flip_c
 
 let trimmed_mv = (top_a - ref_a) * 1e3
 let untrimmed_mv = (top_b - ref_b) * 1e3
-let step_sign = 1 - 2 * (code0 > 0.6)
+let step_sign = 1 - 2 * (code0 gt 0.6)
 let trim_step_mv = (top_c - ref_c - top_a + ref_a) * 1e3 * step_sign
 echo "trimmed_mv = $&trimmed_mv"
 echo "untrimmed_mv = $&untrimmed_mv"

@@ -14,20 +14,22 @@ xbias2 pd2 vbp2 ready2 vdd2 0 bias
 
 * CURRENT PROBES
 * a copy of the core's diode on vbp stands in for the comparator's tail load
-xprobe1 dprobe1 vbp1 vdd1 vdd1 sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xprobe1 dprobe1 vbp1 vdd1 vdd1 sg13_lv_pmos w=0.15u l=0.3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 vprobe1 dprobe1 0 0
-xprobe2 dprobe2 vbp2 vdd2 vdd2 sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xprobe2 dprobe2 vbp2 vdd2 vdd2 sg13_lv_pmos w=0.15u l=0.3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 vprobe2 dprobe2 0 0
 
 .tran 1n 6u
 .control
 set num_threads=1
-save v(pd1) v(ready1) v(ready2) v(vdd2) i(vprobe1) i(vprobe2) v(vbp1) v(xbias1.sense) v(xbias1.timer) v(xbias1.kick)
+set measoutfile=measures.txt
+save v(xbias1.sense) v(xbias1.timer) v(xbias2.sense) v(xbias2.timer) i(vdd1) v(vdd1) v(pd1) v(ready1) v(ready2) i(vprobe1) i(vprobe2)
 run
+let vmid = 0.5*v(vdd1)[0]
 
 * PD RELEASE
-meas tran t_release when v(pd1)={vdd/2} fall=1
-meas tran t_ready1 when v(ready1)={vdd/2} rise=1
+meas tran t_release when v(pd1)=$&vmid fall=1
+meas tran t_ready1 when v(ready1)=$&vmid rise=1
 meas tran i_final1 avg i(vprobe1) from=5.5u to=6u
 let t_at = t_ready1
 meas tran i_ready1 find i(vprobe1) at=$&t_at
@@ -36,14 +38,16 @@ let ready_error_pct = 100*abs(i_ready1/i_final1 - 1)
 print ready_us ready_error_pct
 
 * SUPPLY RAMP
-meas tran t_ready2 when v(ready2)={vdd/2} rise=1
+meas tran t_ready2 when v(ready2)=$&vmid rise=1
 meas tran i_final2 avg i(vprobe2) from=5.5u to=6u
 let t_at = t_ready2
 meas tran i_ready2 find i(vprobe2) at=$&t_at
 let ready_us = (t_ready2 - 1.5u)*1e6
 let ready_error_pct = 100*abs(i_ready2/i_final2 - 1)
 print ready_us ready_error_pct
+meas tran i_vdd avg i(vdd1) from=5.5u to=6u
 let i_ua = -i_final1*1e6
 print i_ua
+wrdata probe.txt i(vprobe1) i(vprobe2) v(ready1) v(ready2) v(xbias1.sense) v(xbias1.timer) v(xbias2.sense) v(xbias2.timer)
 .endc
 .end

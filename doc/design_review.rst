@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification. Each finding
+below was worked as a concrete case by hand. The table keeps the case, its severity, the fix that
+the design carries and the test or run that now covers it. Where the part that covers a finding
+is not built yet, the pending list names it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - dac_en reached the reference inverters through one gate while track passed the sampler's
+       non-overlap chain, so for about 0.3 ns the MSB switch fought the TG with the top plate held
+       (about 59 LSB at 2% and 98% inputs).
+     - high
+     - The array's predrivers also need dac_ok, which the sampler derives from its own TG gates.
+     - macro bench (function, dc_linearity); sampler bench prints gap_off_ns and gap_on_ns
+   * - 2
+     - At ss, 1.08 V, -40 C only 0.58 V is left for the pair's Vsg and the tail. A saturated tail
+       source leaves the pair below threshold, and the comparator misses the 31 ns half cycle.
+     - high
+     - The tail is a switch whose on level is vbp, with a long-L pair.
+     - comparator bench at ss (tdec_ns, tail_drop_mv)
+   * - 3
+     - A PMOS-input StrongARM rests with both outputs low, where a NAND latch gives Q = Qb = 1, so
+       the decision is lost at the capture edge.
+     - high
+     - NOR SR latch.
+     - macro bench at every corner; comparator bench prints hold_ok
+   * - 4
+     - With the clock running in power-down about 40 flip-flops draw 15 to 23 uA at ff, and
+       d_cosim draws no supply current, so the pd bench cannot see it.
+     - high
+     - One gate stops the clock at the logic's input while pd is high; the synchroniser sits
+       behind it.
+     - pd bench with the clock running; the logic's share stays on the pending list
+       (pd_logic_leakage) until the synthesised cells are simulated
+   * - 5
+     - The TG time constant varies with vin, worst near 0.5 V at ss, and 21 ns of it gives HD3 near
+       -39 dBc at a near-Nyquist input that the model did not see.
+     - high
+     - Spread of the track time constant at most 0.5 ns; the model takes the time constant
+       against vin from a sampler run.
+     - sampler bench (tau_spread_ns); sndr_model (pending, model)
+   * - 6
+     - pd entered from a 1.0 V track left the top plate near -0.49 V, and a switch closed only for
+       the trim cycles left the search 16 steps or more off.
+     - high
+     - The top-plate switch stays closed through power-down and the wait for ready.
+     - offset bench starts with the top plate at -0.47 V and wakes with another input
+   * - 7
+     - With vdd ramping and pd low nothing reset the logic, which could convert with trim 000000.
+     - high
+     - The logic is held in reset while pd is high or the bias cell's ready is low.
+     - startup bench ramps vdd with pd low; reset test (pending, reset_test)
+   * - 8
+     - A 98% input leaves the top plate near 0 V at the MSB decision, and a switch sized for ss
+       leaks about 0.2 uA at ff, 95 C, about 1.2 LSB at that code.
+     - high
+     - Off-current at most 20 nA at ff with 0.5 V across it.
+     - macro bench at ff with its 98% input; sampler bench prints topsw_leak_na
+   * - 9
+     - A binary search leaves a one-sided residual of up to a full step, and the step grows to
+       about 1.4 mV at ff.
+     - medium
+     - A half-step capacitor centres the search. A fixed one only shifts the offset, so it is
+       switched in while the search runs and out afterwards.
+     - offset_trimmed at all corners; offset bench prints trim_step_mv
+   * - 10
+     - The CI budget did not multiply by corners, samples and faults (179 CPU minutes).
+     - medium
+     - Budget written as runs times minutes; the offset bench leaves the array codes at zero.
+     - wall time printed at the end of CI
+   * - 11
+     - A residual offset clips a full-scale sine, and a trim with the top-plate switch closed did
+       not cover its injection.
+     - low
+     - The search opens the top-plate switch once before its comparisons, as at sampling.
+     - macro offset_lsb; sndr_model (pending, model)
+   * - 12
+     - A 1% gain error put on the top-plate parasitic would make the model miss agreement by
+       about 10 LSB at 98%.
+     - low
+     - With bottom-plate sampling the parasitic only scales the comparator's input. The model
+       will compute the top plate by charge conservation.
+     - model_agreement (pending, model)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A 20 ns top-plate switch saturates near 60 uA when tracking lifts the top plate by 0.95 V,
+       and leaves about 20 mV after the track window, so the first code after a wake at 98% is
+       about 20 LSB wrong.
+     - high
+     - The top-plate switch is sized for about 5 ns at ss within the 20 nA leakage limit. The
+       macro bench wakes at 98%.
+     - sampler bench (topsw_tau_ns, top_error_mv); macro bench; model sampler transients
+       (pending, model)
+   * - 14
+     - Evenly spaced DC inputs stay 96 mV from mid-scale, so a DAC that settles late at the MSB
+       decision passes every row.
+     - high
+     - The macro bench converts the centres of codes 21, 254, 510, 513, 769 and 1002, so a wrong
+       early decision costs at least 2 LSB.
+     - macro bench (dc_linearity); array bench prints msb_error_lsb; agreement (pending, model)
+   * - 15
+     - One track signal cannot keep the TGs off while the top-plate switch is closed, so a trim
+       pulsing track put vin on the bottom plates and ran the search to its limit.
+     - high
+     - The logic drives the top-plate switch (topsw) and the TGs (track) separately. Through the
+       wait and the search the TGs are off and the bottom plates grounded, and topsw opens once
+       before the six comparisons.
+     - macro bench (wakes at 98%); offset bench

@@ -1,0 +1,32 @@
+Design failures
+===============
+
+Each entry is a failure met while building the design, with its cause and the fix that the
+design now carries.
+
+Control logic under d_cosim
+---------------------------
+
+- **The whole-circuit run hung at its first time point.** ngspice's d_cosim stalls when the
+  wrapped module has more than 32 output bits, and the first wrapper had 33. The wrapper is now
+  held at 32 bits. The half-step enable, the 33rd signal, is made by an inverter from ready in
+  the control cell, because it is high exactly while ready is low.
+- **The operating point of the macro failed.** d_cosim holds every output low at the operating
+  point, so the top-plate switch was open and the top plate had no DC path. Every run now has
+  rshunt = 1 Tohm, which moves the floating top plate by far less than a microvolt a conversion.
+
+Benches
+-------
+
+- **Code measures wrote stray files and printed nothing.** In an ngspice control block, ``>``
+  inside a ``let`` is taken as an output redirect. The comparisons use ``gt``.
+- **A settling measure found no crossing.** A ``{param}`` in a control-block ``meas`` is not
+  evaluated. Levels in control blocks are literal values of the corner's parameters.
+
+Trim
+----
+
+- **A fixed half-step capacitor does not centre the trim search.** A one-sided binary search
+  ends with its residual between minus one step and zero whatever fixed capacitance is added,
+  because that capacitance only moves the raw offset. The half-step capacitor is switched in
+  while the search runs and out afterwards, which moves the residual to within half a step.
