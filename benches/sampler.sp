@@ -59,7 +59,9 @@ vtop_open top_open 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(src) v(vin) v(vcm) v(top) v(b9) v(b0) v(dac_ok) v(xdut.gn) v(xdut.gp) v(xdut.tng) v(xdut.tpg) i(vtop_open) i(vsupply_sampler)
+save v(vdd) v(src) v(vin) v(vcm) v(top) v(b9) v(b0) v(dac_ok)
+save v(xdut.gn) v(xdut.gp) v(xdut.tng) v(xdut.tpg) v(xarray.gn_b9) v(xarray.gn_b0) v(xarray.gp_b9)
+save i(vtop_open) i(vsupply_sampler)
 tran 0.1n 3400n 0 0.5n
 
 * Measure results go to measures.txt, so the log carries only figures. A
@@ -76,6 +78,12 @@ meas tran t_gn_on when v(xdut.gn)=$&lo td=15n rise=1 >> measures.txt
 meas tran t_gp_on when v(xdut.gp)=$&hi td=15n fall=1 >> measures.txt
 let gap_on_ns = (min(t_gn_on, t_gp_on) - t_ok_fall)*1e9
 print gap_on_ns
+* and the array's reference switches (b9 and b0 NMOS gates) are off by then
+meas tran t_ref9_off when v(xarray.gn_b9)=$&lo td=15n fall=1 >> measures.txt
+meas tran t_ref0_off when v(xarray.gn_b0)=$&lo td=15n fall=1 >> measures.txt
+meas tran t_ref9_on when v(xarray.gp_b9)=$&hi td=260n fall=1 >> measures.txt
+let ref_gap_on_ns = (min(t_gn_on, t_gp_on) - max(t_ref9_off, t_ref0_off))*1e9
+print ref_gap_on_ns
 
 * SETTLING 230 NS INTO TRACK
 let t_end = t_ok_fall + 230n
@@ -100,6 +108,9 @@ let topsw_lead_ns = (min(t_gn_start, t_gp_start) - max(t_tng_off, t_tpg_off))*1e
 let gap_off_ns = (t_ok_rise - max(t_gn_off, t_gp_off))*1e9
 print topsw_lead_ns
 print gap_off_ns
+* the MSB reference PMOS turns on only after the TGs are off
+let ref_gap_off_ns = (t_ref9_on - max(t_gn_off, t_gp_off))*1e9
+print ref_gap_off_ns
 
 * DRIVE ENERGY OF ONE CONVERSION
 * from 100 ns to 400 ns the TGs and the top-plate switch each open and close once

@@ -30,3 +30,21 @@ Trim
   ends with its residual between minus one step and zero whatever fixed capacitance is added,
   because that capacitance only moves the raw offset. The half-step capacitor is switched in
   while the search runs and out afterwards, which moves the residual to within half a step.
+
+Sampler
+-------
+
+- **TGs sized from their ss on-resistance alone spread the track time constant by 0.88 ns at
+  tt.** The several pF of channel capacitance vary with vin and are charged through the 500 ohm
+  source. The TGs now use L = 0.18 um with the PMOS at 0.65 times the NMOS, which balances the
+  mid-scale resistance peak against that capacitance (0.18 to 0.25 ns of spread).
+- **No plain NMOS or fixed-well transmission gate met both top-plate switch limits.** An NMOS
+  at minimum length leaks seven times too much at ff for the conductance it gives at ss, and a
+  longer one leaks more. A PMOS with its well at vdd hardly conducts at vcm at ss, and a well tied
+  to vcm forward-biases when the top plate swings up. The PMOS now has its own well, switched to
+  vcm while the switch is closed and to vdd while it is open (5.1 ns at ss, 9.4 nA at ff).
+- **The sampler bench's operating point failed at ss when starting from the array reset state.**
+  The bench sets ``.nodeset`` on vref, vcm, vin and the top plate.
+- **A time constant from the settling area was dominated by solver residue.** About 20 uV of
+  residue over 300 ns swamped the integral. The bench takes the time constant from the 63%
+  crossing after each 50 mV step.
