@@ -7,7 +7,7 @@ HurryWake comparator offset after the control logic's trim search
 * WINDOWS
 * Trim runs before 3.6 us. The comparator's threshold is then found by an input ramp in three
 * windows: the logic's code, code 32, and the logic's code with its LSB flipped (for the step).
-.param t_release=0.2u t_a=3.6u t_b=8.6u t_c=13.6u half_window=2.5u
+.param t_release=0.2u t_a=3.6u t_b=7.6u t_c=10.6u t_end=13.6u
 
 * SUPPLY, REFERENCES AND CLOCK
 vsupply vdd 0 {vdd}
@@ -21,15 +21,15 @@ vclk clk 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
 vpd pd 0 pwl(0 {vdd} {t_release} {vdd} {t_release+0.5n} 0)
 
 * INPUT
-* 0.3 V at wake-up, 0 V once converting, so each sample leaves the top plate where trim left it
+* the TGs see 0.3 V until the search ends; the bottom plates are grounded while converting
 bvin_source vin_src 0 v = v(ready) > {vdd/2} ? 0 : 0.3
 rin vin_src vin 500
 cin vin 0 1p
 
 * COMPARATOR REFERENCE RAMP
 * Equal to vcm through the search, then from -60 mV to +60 mV in each window, slowest near zero.
-bramp_phase phase 0 v = time < {t_a} ? -1 : time < {t_b} ? (time - {t_a}) / {half_window} - 1 :
-+ time < {t_c} ? (time - {t_b}) / {half_window} - 1 : (time - {t_c}) / {half_window} - 1
+bramp_phase phase 0 v = time < {t_a} ? -1 : time < {t_b} ? 2 * (time - {t_a}) / ({t_b} - {t_a}) - 1 :
++ time < {t_c} ? 2 * (time - {t_b}) / ({t_c} - {t_b}) - 1 : 2 * (time - {t_c}) / ({t_end} - {t_c}) - 1
 bramp ref_src 0 v = {vcm} + (time < {t_a} ? 0 : 2m * v(phase) + 58m * v(phase) * v(phase) * v(phase) * v(phase) * v(phase))
 rramp ref_src comp_ref 10
 cramp comp_ref 0 100p
@@ -45,26 +45,29 @@ bt1 t1 0 v = time < {t_b} ? v(trim1) : time < {t_c} ? 0 : v(trim1)
 bt0 t0 0 v = time < {t_b} ? v(trim0) : time < {t_c} ? 0 : {vdd} - v(trim0)
 
 * BLOCKS
-* The array's codes are held at zero, so the top plate keeps the charge left by the top-plate
-* switch at each sampling instant.
 xbias pd vbp bias_ready vdd 0 bias
-xsampler vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw dac_ok vdd 0 sampler
-xcdac top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 0 dac_en dac_ok vref vdd 0 cdac
+xsampler vin vcm top 0 0 0 0 0 0 0 0 0 0 0 track topsw dac_ok vdd 0 sampler
+* Array stand-in: four 3 pF cap_cmim with grounded bottom plates, as the array holds them at
+* every decision here, so the top plate keeps the charge left by the top-plate switch.
+xarray1 top 0 cap_cmim w=44.7u l=44.7u
+xarray2 top 0 cap_cmim w=44.7u l=44.7u
+xarray3 top 0 cap_cmim w=44.7u l=44.7u
+xarray4 top 0 cap_cmim w=44.7u l=44.7u
 xcomp top comp_ref clk comp_en t0 t1 t2 t3 t4 t5 half vbp comp vdd 0 comparator
 xcontrol clk pd bias_ready comp track topsw dac_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 comp_en
 + trim0 trim1 trim2 trim3 trim4 trim5 half data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
 + valid ready vdd 0 control
-xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vbp comp 0 wires
+xwires top 0 0 0 0 0 0 0 0 0 0 0 vin vcm vbp comp 0 wires
 
 * Entering power-down from a full-scale track without the top-plate switch would leave the top
 * plate here; the closed switch must bring it back to vcm before the search.
 .ic v(top)=-0.47
 
-.tran 0.2n 18.6u
+.tran 0.2n 13.6u
 
 .control
 set num_threads=1
-save v(comp) v(top) v(comp_ref) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(comp) v(top) v(comp_ref) v(vcm) v(t0) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 run
 
 * TRIM CODE
@@ -83,20 +86,24 @@ echo "ready_us = $&ready_us"
 
 * THRESHOLDS
 * comp falls once in each window, at the first decision with the reference above the threshold
-meas tran flip_a when v(comp)=0.6 fall=1 from=3.9u to=8.6u
-meas tran top_a find v(top) at=$&flip_a
+meas tran flip_a when v(comp)=0.6 fall=1 from=3.9u to=7.6u
+meas tran flip_b when v(comp)=0.6 fall=1 from=7.9u to=10.6u
+meas tran flip_c when v(comp)=0.6 fall=1 from=10.9u to=13.6u
 meas tran ref_a find v(comp_ref) at=$&flip_a
-meas tran flip_b when v(comp)=0.6 fall=1 from=8.9u to=13.6u
-meas tran top_b find v(top) at=$&flip_b
 meas tran ref_b find v(comp_ref) at=$&flip_b
-meas tran flip_c when v(comp)=0.6 fall=1 from=13.9u to=18.6u
-meas tran top_c find v(top) at=$&flip_c
 meas tran ref_c find v(comp_ref) at=$&flip_c
+meas tran vcm_a find v(vcm) at=$&flip_a
+meas tran vcm_b find v(vcm) at=$&flip_b
+meas tran vcm_c find v(vcm) at=$&flip_c
+meas tran level_a find v(t0) at=$&flip_a
+meas tran level_c find v(t0) at=$&flip_c
 
-let trimmed_mv = (top_a - ref_a) * 1e3
-let untrimmed_mv = (top_b - ref_b) * 1e3
+* The offset is referred to the conversion's own comparison, the top plate's rest level
+* against vcm, so it holds the top-plate switch's injection together with the comparator's.
+let trimmed_mv = (vcm_a - ref_a) * 1e3
+let untrimmed_mv = (vcm_b - ref_b) * 1e3
 let step_sign = 1 - 2 * (code0 gt 0.6)
-let trim_step_mv = (top_c - ref_c - top_a + ref_a) * 1e3 * step_sign
+let trim_step_mv = (ref_a - vcm_a - ref_c + vcm_c) * 1e3 * step_sign
 echo "trimmed_mv = $&trimmed_mv"
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "trim_step_mv = $&trim_step_mv"
