@@ -14,51 +14,53 @@ xbias pd vbp ready vdd 0 bias
 vcm vcm_src 0 {vcm}
 xr_inn vcm_src inn 0 rsil w=2u l=2.4u
 xc_inn inn 0 cap_cmim w=258u l=258u
-voff off_src vcm_src 0
+voff off_src vcm_src dc {offset}
 vstep inp_src off_src pwl(0 -1.25m 72.5n -1.25m 73n 0)
 xr_inp inp_src inp_pin 0 rsil w=2u l=2.4u
 xc_inp inp_pin 0 cap_cmim w=258u l=258u
 * rppd and a 12 pF cap_cmim stand in for the array's bottom-plate drivers and top plate
 xr_top inp_pin inp 0 rppd w=2u l=1.8u
 xc_top inp 0 cap_cmim w=89.4u l=89.4u
+* reference for the input-referred noise, at the gate
+vnin inp_gate inp dc 0 ac 1
 
 * CLOCK, ENABLE AND TRIM
+.param offset=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5={vdd} half=0 noise_on=0 noise_load=1e15
 vclk clk 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
-ven comp_en 0 pwl(0 0 11n 0 11.5n {vdd} 198.5n {vdd} 199n 0)
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 {vdd}
-vth th 0 0
+ven en_pwl 0 pwl(0 0 11n 0 11.5n {vdd} 198.5n {vdd} 199n 0)
+ven_noise comp_en en_pwl {noise_on}
+vt0 t0 0 {bit0}
+vt1 t1 0 {bit1}
+vt2 t2 0 {bit2}
+vt3 t3 0 {bit3}
+vt4 t4 0 {bit4}
+vt5 t5 0 {bit5}
+vth th 0 {half}
 
 * COMPARATOR UNDER TEST
-xcomp inp inn clk comp_en t0 t1 t2 t3 t4 t5 th vbp comp vddc 0 comparator
+xcomp inp_gate inn clk comp_en t0 t1 t2 t3 t4 t5 th vbp comp vddc 0 comparator
 * logic input of the control block
 xload_p comp_b comp vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xload_n comp_b comp 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* NOISE COPY
-* A second comparator is held in its integration phase at code 32. rppd loads on its
-* integrating nodes stand in for the charging that a DC point cannot hold, at about a
-* third of the latch threshold.
-vnoise_in inp_noise inn dc 0 ac 1
-vclk_noise clk_noise 0 0
-vmid_noise t5_noise 0 {vdd}
-xnoise inp_noise inn clk_noise vdd 0 0 0 0 0 t5_noise 0 vbp comp_noise vdd 0 comparator
-xr_noise_a xnoise.xa 0 0 rppd w=1u l=20u
-xr_noise_b xnoise.xb 0 0 rppd w=1u l=20u
+* NOISE LOADS
+* For .noise the comparator is held in its integration phase, and these loads hold its
+* integrating nodes below the latch threshold. They are noiseless bench elements so that
+* only the comparator's own devices count, and they are open in transient.
+rnoise_a xcomp.xa 0 {noise_load} noisy=0
+rnoise_b xcomp.xb 0 {noise_load} noisy=0
 
-.tran 20p 136n 0 0.2n
+.tran 20p 134.5n 0 0.2n
 .control
 set num_threads=1
-save v(clk) v(comp) i(vddc) v(xcomp.tail) v(xcomp.outb)
+save v(comp)
 let vmid = 0.5*@vt5[dc]
+let vfull = @vt5[dc]
 
 * THRESHOLD SEARCH
-* Bisection on the offset source. Each run decides twice and keeps the second decision, so
-* the latch starts from a real previous decision rather than from the operating point.
+* Bisection on the offset source. Each run decides at 1 mV below the trial offset and then at
+* the trial offset, and keeps the second decision, so that the comparator is in its cycling
+* state rather than in the one left by the operating point.
 let codes = vector(4)
 let thresholds_mv = vector(4)
 let codes[0] = 32
@@ -70,27 +72,27 @@ while search < 4
   let code = codes[search]
   let bit = 0
   while bit < 6
-    let level = vmid*2*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
-    alter vt$&bit dc = $&level
+    let level = vfull*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
+    alterparam bit$&bit = $&level
     let bit = bit + 1
   end
   if search = 3
-    alter vth dc = $&vmid
-    alter vth dc = {vdd}
+    alterparam half = $&vfull
   end
   if search = 0
-    let low = -16m
-    let high = 16m
-    let steps = 10
+    let low = -8m
+    let high = 8m
+    let steps = 9
   else
-    let low = thresholds_mv[0]*1m - 3m
-    let high = thresholds_mv[0]*1m + 3m
-    let steps = 8
+    let low = thresholds_mv[0]*1m - 2.5m
+    let high = thresholds_mv[0]*1m + 2.5m
+    let steps = 7
   end
   let k = 0
   while k < steps
     let mid = 0.5*(low + high)
-    alter voff dc = $&mid
+    alterparam offset = $&mid
+    reset
     run
     let decided = v(comp)[length(v(comp)) - 1]
     if decided > vmid
@@ -107,6 +109,67 @@ end
 let trim_step_mv = 0.5*(thresholds_mv[2] - thresholds_mv[1])
 let half_step_mv = thresholds_mv[0] - thresholds_mv[3]
 let offset_mv = thresholds_mv[0]
-print trim_step_mv half_step_mv offset_mv
+
+* DECISION RUN
+* code 32 with th low, the input 0.25 mV above the threshold found above, after a
+* decision 1 mV below it
+alterparam half = 0
+alterparam bit0 = 0
+alterparam bit1 = 0
+alterparam bit2 = 0
+alterparam bit3 = 0
+alterparam bit4 = 0
+alterparam bit5 = $&vfull
+let overdrive = offset_mv*1m + 0.25m
+alterparam offset = $&overdrive
+reset
+save v(clk) v(comp) i(vddc) v(xcomp.tail) v(xcomp.outb)
+tran 20p 260n 0 0.2n
+meas tran clk_fall_s when v(clk)=$&vmid fall=2
+meas tran comp_rise_s when v(comp)=$&vmid rise=1 from=$&clk_fall_s
+meas tran integrated_s when v(xcomp.outb)=0.1 rise=1 from=$&clk_fall_s
+let tdec_ns = (comp_rise_s - clk_fall_s)*1e9
+let tint_ns = (integrated_s - clk_fall_s)*1e9
+* tail drop over the second half of integration, once the tail node has recovered from reset
+let drop_from = 0.5*(clk_fall_s + integrated_s)
+let drop_to = integrated_s
+meas tran tail_avg_v avg v(xcomp.tail) from=$&drop_from to=$&drop_to
+let tail_drop_mv = (vfull - tail_avg_v)*1e3
+meas tran charge_c integ i(vddc) from=72.5n to=135n
+let energy_pj = -charge_c*vfull*1e12
+
+* HOLD
+* comp must stay high from before the capture edge at 135 ns to 5 ns after it and through
+* the reset phase that follows, and be cleared once comp_en has fallen after 197.5 ns
+meas tran before_v find v(comp) at=134n
+meas tran after_v find v(comp) at=140n
+meas tran reset_v find v(comp) at=165n
+meas tran capture_v find v(comp) at=197.6n
+meas tran idle_v find v(comp) at=255n
+let hold_ok = (before_v gt vmid)*(after_v gt vmid)*(reset_v gt vmid)*(capture_v gt vmid)*(idle_v lt vmid)
+echo "tdec_ns = $&tdec_ns"
+echo "tail_drop_mv = $&tail_drop_mv"
+echo "hold_ok = $&hold_ok"
+echo "energy_pj = $&energy_pj"
+echo "trim_step_mv = $&trim_step_mv"
+echo "half_step_mv = $&half_step_mv"
+echo "offset_mv = $&offset_mv"
+
+* NOISE
+* ngspice devices are silent in transient, so this is an estimate: the input-referred
+* density of the comparator held in integration, integrated up to 1/(2 Tint).
+option sparse
+alterparam noise_on = $&vfull
+* size the loads for 0.1 V from the pair current found in transient
+meas tran supply_avg_a avg i(vddc) from=$&drop_from to=$&drop_to
+let load_ohm = 0.1/(-0.5*supply_avg_a)
+alterparam noise_load = $&load_ohm
+reset
+let band_hz = 0.5/(tint_ns*1n)
+echo "tint_ns = $&tint_ns"
+noise v(xcomp.xb, xcomp.xa) vnin dec 20 10k $&band_hz
+setplot noise2
+let noise_uv_rms = inoise_total*1e6
+echo "noise_uv_rms = $&noise_uv_rms"
 .endc
 .end

@@ -12,42 +12,49 @@ vpd2 pd2 0 0
 xbias1 pd1 vbp1 ready1 vdd1 0 bias
 xbias2 pd2 vbp2 ready2 vdd2 0 bias
 
+* COMPARATOR LOADS
+* the real comparator on each vbp, clocked, with comp_en low
+vcm vcm 0 {vcm}
+vclk1 clk1 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+vddc1 vddc1 0 {vdd}
+xcomp1 vcm vcm 0 0 0 0 0 0 0 vddc1 0 vbp1 comp1 vddc1 0 comparator
+vclk2 clk2 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+xcomp2 vcm vcm clk2 0 0 0 0 0 0 vdd2 0 vbp2 comp2 vdd2 0 comparator
+
 * CURRENT PROBES
-* a copy of the core's diode on vbp stands in for the comparator's tail load
-xprobe1 dprobe1 vbp1 vdd1 vdd1 sg13_lv_pmos w=0.15u l=0.3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* A copy of the core's diode on vbp stands in for the comparator's tail load.
+xprobe1 dprobe1 vbp1 vdd1 vdd1 sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 vprobe1 dprobe1 0 0
-xprobe2 dprobe2 vbp2 vdd2 vdd2 sg13_lv_pmos w=0.15u l=0.3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xprobe2 dprobe2 vbp2 vdd2 vdd2 sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 vprobe2 dprobe2 0 0
 
 .tran 1n 6u
 .control
 set num_threads=1
-set measoutfile=measures.txt
-save v(xbias1.sense) v(xbias1.timer) v(xbias2.sense) v(xbias2.timer) i(vdd1) v(vdd1) v(pd1) v(ready1) v(ready2) i(vprobe1) i(vprobe2)
+save i(vddc1) i(vdd1) v(vdd1) v(pd1) v(ready1) v(ready2) i(vprobe1) i(vprobe2)
 run
 let vmid = 0.5*v(vdd1)[0]
 
 * PD RELEASE
-meas tran t_release when v(pd1)=$&vmid fall=1
-meas tran t_ready1 when v(ready1)=$&vmid rise=1
-meas tran i_final1 avg i(vprobe1) from=5.5u to=6u
-let t_at = t_ready1
-meas tran i_ready1 find i(vprobe1) at=$&t_at
-let ready_us = (t_ready1 - t_release)*1e6
-let ready_error_pct = 100*abs(i_ready1/i_final1 - 1)
-print ready_us ready_error_pct
+meas tran release_s when v(pd1)=$&vmid fall=1
+meas tran ready1_s when v(ready1)=$&vmid rise=1
+meas tran final1_a avg i(vprobe1) from=5.5u to=6u
+meas tran at_ready1_a find i(vprobe1) at=$&ready1_s
+let ready_us = (ready1_s - release_s)*1e6
+let ready_error_pct = 100*abs(at_ready1_a/final1_a - 1)
+echo "ready_us = $&ready_us"
+echo "ready_error_pct = $&ready_error_pct"
 
+meas tran supply1_a avg i(vdd1) from=5.5u to=6u
+meas tran pdcur1_a avg i(vdd1) from=0.8u to=0.95u
+meas tran pdcomp1_a avg i(vddc1) from=0.8u to=0.95u
 * SUPPLY RAMP
-meas tran t_ready2 when v(ready2)=$&vmid rise=1
-meas tran i_final2 avg i(vprobe2) from=5.5u to=6u
-let t_at = t_ready2
-meas tran i_ready2 find i(vprobe2) at=$&t_at
-let ready_us = (t_ready2 - 1.5u)*1e6
-let ready_error_pct = 100*abs(i_ready2/i_final2 - 1)
-print ready_us ready_error_pct
-meas tran i_vdd avg i(vdd1) from=5.5u to=6u
-let i_ua = -i_final1*1e6
-print i_ua
-wrdata probe.txt i(vprobe1) i(vprobe2) v(ready1) v(ready2) v(xbias1.sense) v(xbias1.timer) v(xbias2.sense) v(xbias2.timer)
+meas tran ready2_s when v(ready2)=$&vmid rise=1
+meas tran final2_a avg i(vprobe2) from=5.5u to=6u
+meas tran at_ready2_a find i(vprobe2) at=$&ready2_s
+let ready_us = (ready2_s - 1.5u)*1e6
+let ready_error_pct = 100*abs(at_ready2_a/final2_a - 1)
+echo "ready_us = $&ready_us"
+echo "ready_error_pct = $&ready_error_pct"
 .endc
 .end

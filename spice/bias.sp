@@ -9,19 +9,20 @@ xpd_inv2_n pdi pdb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.
 * BETA MULTIPLIER
 xmn1 n1 n1 vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ unit, long for matching
 xmn2 vbp n1 nr vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ four units, K = 4
-xr nr vss vss rppd w=0.5u l=10u b=4 $ sets the core current
-xmp_diode vbp vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ overdrive gives the tail gate its swing
-xmp_mirror n1 vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ matches the diode
-xcdec vbp vdd cap_cmim w=26u l=26u $ holds vbp against the tail driver's kick
+xr nr vss vss rppd w=0.5u l=14u b=4 $ sets the core current
+xmp_diode vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ tail length, so the tail tracks its threshold
+xmp_mirror n1 vbp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ matches the diode
+xcdec vbp vdd cap_cmim w=36.5u l=36.5u $ holds vbp against the tail driver's kick
 
 * POWER-DOWN CLAMPS
 xclamp_vbp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ pulls vbp to vdd
 xclamp_n1 n1 pdi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the core off
 
 * START-UP
-* sense is pulled high by a copy of the bias current and low by a weak sink
-xmp_sense sense vbp vdd vdd sg13_lv_pmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one unit of bias current
-xmn_sink sense pdb vss vss sg13_lv_nmos w=0.3u l=20u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ weak, a tenth of the bias
+* sense is pulled high by one unit of bias current against an eighth of one
+xmp_sense sense vbp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ one unit of bias current
+xmn_sink sense n1 vss vss sg13_lv_nmos w=0.5u l=4u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ an eighth of the core unit
+xmn_leak sense pdb vss vss sg13_lv_nmos w=0.15u l=40u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ keeps sense low with the core off
 xmn_sense_pd sense pdi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ clears sense in power-down
 xst_p1 st_a sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NOR of sense and pd
 xst_p2 kick pdi st_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NOR of sense and pd
@@ -30,13 +31,15 @@ xst_n2 kick pdi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u
 xmn_kick vbp kick vss vss sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ pulls vbp down until current flows
 
 * READY TIMER
-* the timer starts once sense is high and gives the core time to settle
+* An RC timer on rppd and MIM starts once sense is high. It waits for the core to settle and
+* spreads less over the corners than a timer charged by the bias current.
 xsb_p senseb sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum inverter
 xsb_n senseb sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum inverter
-xmp_timer timer vbp vdd vdd sg13_lv_pmos w=1u l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half a unit of bias current
+xmp_timer timer_r senseb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ switch, small against the resistor
+xrtimer timer_r timer vss rppd w=0.5u l=20u b=57 $ about 600 kohm
 xmn_timer_rst timer senseb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ clears the timer cap
-xctimer timer vss cap_cmim w=24u l=24u $ sets the settling wait
-xtm_p timerb timer vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long, limits crowbar on the slow edge
+xctimer timer vss cap_cmim w=36u l=36u $ about 2 pF, sets the settling wait
+xtm_p timerb timer vdd vdd sg13_lv_pmos w=0.9u l=2u as=0.261p ad=0.261p ps=2.38u pd=2.38u $ long, wide enough to centre the threshold
 xtm_n timerb timer vss vss sg13_lv_nmos w=0.3u l=2u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long, limits crowbar on the slow edge
 xrdy_p1 rdy_a timerb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NOR of timerb and pd
 xrdy_p2 ready pdi rdy_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NOR of timerb and pd
