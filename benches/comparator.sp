@@ -1,7 +1,8 @@
 comparator decision time, tail drop, hold, trim step, energy and noise
 .option num_threads=1
-* Floating bank plates and sharp source corners stall the step control without these.
-.option rshunt=1e12
+* Floating bank plates and sharp source corners stall the step control without rshunt. At
+* reltol=1e-4 a decision within 0.3 mV of the threshold is decided by solver error at ff.
+.option rshunt=1e12 reltol=1e-5
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -158,6 +159,7 @@ echo "offset_mv = $&offset_mv"
 * NOISE
 * ngspice devices are silent in transient, so this is an estimate: the input-referred
 * density of the comparator held in integration, integrated up to 1/(2 Tint).
+* Sparse rather than KLU, which breaks .noise
 option sparse
 alterparam noise_on = $&vfull
 * size the loads for 0.1 V from the pair current found in transient

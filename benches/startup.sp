@@ -14,10 +14,11 @@ xbias2 pd2 vbp2 ready2 vdd2 0 bias
 
 * COMPARATOR LOADS
 * the real comparator on each vbp, clocked, with comp_en low
-vcm vcm 0 {vcm}
+vcm vcm_src 0 {vcm}
+xr_vcm vcm_src vcm 0 rsil w=2u l=2.4u
+xc_vcm vcm 0 cap_cmim w=258u l=258u
 vclk1 clk1 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
-vddc1 vddc1 0 {vdd}
-xcomp1 vcm vcm 0 0 0 0 0 0 0 vddc1 0 vbp1 comp1 vddc1 0 comparator
+xcomp1 vcm vcm clk1 0 0 0 0 0 0 vdd1 0 vbp1 comp1 vdd1 0 comparator
 vclk2 clk2 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
 xcomp2 vcm vcm clk2 0 0 0 0 0 0 vdd2 0 vbp2 comp2 vdd2 0 comparator
 
@@ -31,7 +32,7 @@ vprobe2 dprobe2 0 0
 .tran 1n 6u
 .control
 set num_threads=1
-save i(vddc1) i(vdd1) v(vdd1) v(pd1) v(ready1) v(ready2) i(vprobe1) i(vprobe2)
+save v(vdd1) v(pd1) v(ready1) v(ready2) i(vprobe1) i(vprobe2)
 run
 let vmid = 0.5*v(vdd1)[0]
 
@@ -45,9 +46,6 @@ let ready_error_pct = 100*abs(at_ready1_a/final1_a - 1)
 echo "ready_us = $&ready_us"
 echo "ready_error_pct = $&ready_error_pct"
 
-meas tran supply1_a avg i(vdd1) from=5.5u to=6u
-meas tran pdcur1_a avg i(vdd1) from=0.8u to=0.95u
-meas tran pdcomp1_a avg i(vddc1) from=0.8u to=0.95u
 * SUPPLY RAMP
 meas tran ready2_s when v(ready2)=$&vmid rise=1
 meas tran final2_a avg i(vprobe2) from=5.5u to=6u

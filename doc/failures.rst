@@ -48,3 +48,24 @@ Sampler
 - **A time constant from the settling area was dominated by solver residue.** About 20 uV of
   residue over 300 ns swamped the integral. The bench takes the time constant from the 63%
   crossing after each 50 mV step.
+
+Comparator and bias
+-------------------
+
+- **The comparator never decided at ss.** The tail gate was held at vbp from a 1/1 um diode, and
+  the tail dropped 184 mV at tt and about 100 mV at ss, because the diode's length differed from
+  the tail's and their thresholds diverged when cold. The diode now has the tail's length
+  (0.3/0.13 um) and the tail is 16 um wide.
+- **A ready timer charged by the bias current spread five times over the corners**, and the
+  always-on start-up sink matched the sense current at ss, so the start-up oscillated. Ready now
+  comes from an RC timer on rppd and a MIM that starts once the core current flows, and the sink
+  mirrors an eighth of the core current.
+- **The first half-step design switched between two floating MIM plates** and gave 0.9 of a
+  step at ff, because the plates swing below ground at reset and turn the off switch on. The
+  half step is now one unit whose bottom plate is either grounded or held by a second unit in
+  series.
+- **The SR latch was left metastable by the operating point** and drew about 100 uA at ff in
+  power-down. The latch is cleared while comp_en is low, through a third NOR input.
+- **Decisions within 0.3 mV of the threshold came out at random at ff with reltol = 1e-4.**
+  The comparator bench runs at reltol = 1e-5, and each step of its threshold search uses
+  alterparam with reset.
