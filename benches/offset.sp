@@ -59,6 +59,19 @@ xcontrol clk pd bias_ready comp track topsw dac_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + valid ready vdd 0 control
 xwires top 0 0 0 0 0 0 0 0 0 0 0 vin vcm vbp comp 0 wires
 
+* DECISION MONITOR
+* Bench flops sample comp and comp_en at each rising clk edge, as the logic does, so zero is high
+* after a comparison that read 0. comp itself is cleared whenever comp_en falls.
+abench_in [clk comp comp_en] [clk_d comp_d enable_d] bench_input
+abench_comp comp_d clk_d NULL NULL comp_q comp_qb bench_flop
+abench_enable enable_d clk_d NULL NULL enable_q enable_qb bench_flop
+abench_zero [enable_q comp_qb] zero_d bench_and
+abench_out [zero_d] [zero] bench_output
+.model bench_input adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model bench_flop d_dff clk_delay=0.1n set_delay=0.1n reset_delay=0.1n rise_delay=0.1n fall_delay=0.1n ic=0
+.model bench_and d_and rise_delay=0.1n fall_delay=0.1n
+.model bench_output dac_bridge out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n
+
 * Entering power-down from a full-scale track without the top-plate switch would leave the top
 * plate here; the closed switch must bring it back to vcm before the search.
 .ic v(top)=-0.47
@@ -67,7 +80,7 @@ xwires top 0 0 0 0 0 0 0 0 0 0 0 vin vcm vbp comp 0 wires
 
 .control
 set num_threads=1
-save v(comp) v(top) v(comp_ref) v(vcm) v(t0) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(zero) v(comp) v(top) v(comp_ref) v(vcm) v(t0) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 run
 
 * TRIM CODE
@@ -85,18 +98,20 @@ let ready_us = t_ready * 1e6
 echo "ready_us = $&ready_us"
 
 * THRESHOLDS
-* comp falls once in each window, at the first decision with the reference above the threshold
-meas tran flip_a when v(comp)=0.6 fall=1 from=3.9u to=7.6u
-meas tran flip_b when v(comp)=0.6 fall=1 from=7.9u to=10.6u
-meas tran flip_c when v(comp)=0.6 fall=1 from=10.9u to=13.6u
-meas tran ref_a find v(comp_ref) at=$&flip_a
-meas tran ref_b find v(comp_ref) at=$&flip_b
-meas tran ref_c find v(comp_ref) at=$&flip_c
-meas tran vcm_a find v(vcm) at=$&flip_a
-meas tran vcm_b find v(vcm) at=$&flip_b
-meas tran vcm_c find v(vcm) at=$&flip_c
-meas tran level_a find v(t0) at=$&flip_a
-meas tran level_c find v(t0) at=$&flip_c
+* The first comparison that reads 0 in each window; the reference is taken in the middle of its
+* evaluation half, 15 ns before the capture edge.
+meas tran flip_a when v(zero)=0.5 rise=1 from=3.9u to=7.6u
+meas tran flip_b when v(zero)=0.5 rise=1 from=7.9u to=10.6u
+meas tran flip_c when v(zero)=0.5 rise=1 from=10.9u to=13.6u
+let eval_a = flip_a - 15e-9
+let eval_b = flip_b - 15e-9
+let eval_c = flip_c - 15e-9
+meas tran ref_a find v(comp_ref) at=$&eval_a
+meas tran ref_b find v(comp_ref) at=$&eval_b
+meas tran ref_c find v(comp_ref) at=$&eval_c
+meas tran vcm_a find v(vcm) at=$&eval_a
+meas tran vcm_b find v(vcm) at=$&eval_b
+meas tran vcm_c find v(vcm) at=$&eval_c
 
 * The offset is referred to the conversion's own comparison, the top plate's rest level
 * against vcm, so it holds the top-plate switch's injection together with the comparator's.
