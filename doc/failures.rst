@@ -20,6 +20,10 @@ Benches
 
 - **Code measures wrote stray files and printed nothing.** In an ngspice control block, ``>``
   inside a ``let`` is taken as an output redirect. The comparisons use ``gt``.
+- **The first offset bench read the same threshold in every sample.** It took the first fall of
+  comp in each window as the decision, but the comparator clears comp whenever comp_en falls, so
+  it read the ramp at the first clear. Bench flops now sample comp and comp_en at each rising
+  clock edge, as the logic does, and the first comparison that reads 0 marks the threshold.
 - **A settling measure found no crossing.** A ``{param}`` in a control-block ``meas`` is not
   evaluated. Levels in control blocks are literal values of the corner's parameters.
 
@@ -69,3 +73,11 @@ Comparator and bias
 - **Decisions within 0.3 mV of the threshold came out at random at ff with reltol = 1e-4.**
   The comparator bench runs at reltol = 1e-5, and each step of its threshold search uses
   alterparam with reset.
+
+Open
+----
+
+- **In one of ten mismatch samples at ss the offset bench never saw ready rise** (sample 6 of
+  the CI run), so the trim search never ran. The other 29 samples trimmed to within 1.1 mV. The
+  bias cell's start-up and its ready timer under mismatch at -40 C are the suspects, and the
+  bench does not yet save the bias cell's own ready to tell them apart.
