@@ -80,8 +80,15 @@ abench_out [zero_d] [zero] bench_output
 
 .control
 set num_threads=1
-save v(zero) v(comp) v(top) v(comp_ref) v(vcm) v(t0) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(bias_ready) v(vbp) v(xbias.sense) v(xbias.timer) v(xbias.n1) v(zero) v(comp) v(top) v(comp_ref) v(vcm) v(t0) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 run
+
+* BIAS
+* the bias cell's state just before the windows, to tell a start-up failure from a slow timer
+meas tran bias_vbp find v(vbp) at=3.5u
+meas tran bias_sense find v(xbias.sense) at=3.5u
+meas tran bias_timer find v(xbias.timer) at=3.5u
+meas tran bias_ready_v find v(bias_ready) at=3.5u
 
 * TRIM CODE
 meas tran t_ready when v(ready)=0.6 rise=1

@@ -113,16 +113,18 @@ Second review
        about 20 LSB wrong.
      - high
      - The top-plate switch is sized for about 5 ns at ss within the 20 nA leakage limit. The
-       macro bench wakes at 98%.
-     - sampler bench (topsw_tau_ns, top_error_mv); macro bench; model sampler transients
-       (pending, model)
+       macro bench wakes at 98%. The sampler bench's first track lifts the bottom plates from 0
+       to 0.98 V.
+     - project rows topsw_tau, topsw_leak, first_track_top and first_track_error (sampler bench);
+       function rows (macro bench, waking at 98%); model sampler transients (pending, model)
    * - 14
      - Evenly spaced DC inputs stay 96 mV from mid-scale, so a DAC that settles late at the MSB
        decision passes every row.
      - high
      - The macro bench converts the centres of codes 21, 254, 510, 513, 769 and 1002, so a wrong
        early decision costs at least 2 LSB.
-     - macro bench (dc_linearity); array bench prints msb_error_lsb; agreement (pending, model)
+     - function and dc_linearity rows (macro bench); project row msb_settling (array bench);
+       agreement at these inputs (pending, model)
    * - 15
      - One track signal cannot keep the TGs off while the top-plate switch is closed, so a trim
        pulsing track put vin on the bottom plates and ran the search to its limit.
@@ -130,4 +132,4 @@ Second review
      - The logic drives the top-plate switch (topsw) and the TGs (track) separately. Through the
        wait and the search the TGs are off and the bottom plates grounded, and topsw opens once
        before the six comparisons.
-     - macro bench (wakes at 98%); offset bench
+     - function rows (macro bench, waking at 98% after the trim); offset rows (offset bench)

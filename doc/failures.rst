@@ -47,6 +47,9 @@ Sampler
   longer one leaks more. A PMOS with its well at vdd hardly conducts at vcm at ss, and a well tied
   to vcm forward-biases when the top plate swings up. The PMOS now has its own well, switched to
   vcm while the switch is closed and to vdd while it is open (5.1 ns at ss, 9.4 nA at ff).
+- **The top-plate switch's 5.1 ns at ss was above the 5 ns that a full-scale step after wake-up
+  needs** (second review of the plan, case 1). The PMOS is now 170 um wide: 4.56 ns at ss and
+  9.9 nA at ff (sampler bench, schematic, one run at each corner).
 - **The sampler bench's operating point failed at ss when starting from the array reset state.**
   The bench sets ``.nodeset`` on vref, vcm, vin and the top plate.
 - **A time constant from the settling area was dominated by solver residue.** About 20 uV of
@@ -74,10 +77,23 @@ Comparator and bias
   The comparator bench runs at reltol = 1e-5, and each step of its threshold search uses
   alterparam with reset.
 
-Open
-----
-
-- **In one of ten mismatch samples at ss the offset bench never saw ready rise** (sample 6 of
-  the CI run), so the trim search never ran. The other 29 samples trimmed to within 1.1 mV. The
-  bias cell's start-up and its ready timer under mismatch at -40 C are the suspects, and the
-  bench does not yet save the bias cell's own ready to tell them apart.
+- **In one of ten mismatch samples at ss the bias cell never left start-up** (sample 6 of the
+  offset rows' run), so ready never rose and the trim search never ran. The start-up sense node
+  stuck at 0.55 V, below the inverter threshold: the single 0.15/40 um leak NMOS sank about
+  0.5 uA, two thirds of the sense current at ss and -40 C. The leak is now four such NMOS in
+  series (about 0.15 uA at tt).
+- **With the leak cut, the same sample started but its trim ran to code 63 and left 17 mV.** Its
+  core current fell over 3 us to about 40% of its start (vbp 0.58 V, the other samples 0.46 V), and the
+  starved comparator gave the same answer to every trim comparison. The core's PMOS mirror was
+  0.3/0.13 um, the tail's length, and the core runs in weak inversion when cold, where 20 mV of
+  mismatch doubles a mirror ratio. The core mirror is now 2/2 um, and vbp comes from a separate
+  output branch whose 0.3/0.13 um diode still tracks the tail. A bias-only ngspice deck run
+  outside signoff and not kept (40 mismatch samples at ss, 24 at tt and at ff) started every
+  sample, with vbp from 0.41 to 0.46 V at ss (one ff sample needed a finer time step at the pd
+  edge in that deck); the offset bench's ten ss samples then trimmed to 0.29 to 0.53 mV.
+- **A start-up sense on the core's gate let ready rise before vbp had come down** after a supply
+  ramp at ss (99% current error when ready rose). On the ramp vbp rides up with vdd on its
+  decoupling cap while the core is already running. The sense PMOS now mirrors vbp, so the kick
+  holds and the timer waits until vbp itself conducts (0.009% at ss).
+- **An edit of the bias cell dropped its power-down clamps**, and the pd bench read 21 uA at ff
+  with the core running. The clamps are back, with one more on the core's gate (1.10 uA).

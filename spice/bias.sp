@@ -7,28 +7,39 @@ xpd_inv2_p pdi pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.
 xpd_inv2_n pdi pdb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ drives clamp gates
 
 * BETA MULTIPLIER
+* The core's PMOS mirror is long and wide, because its ratio sets the current and the core runs
+* in weak inversion when cold, where 20 mV of mismatch doubles a ratio. vbp comes from a separate
+* output branch, whose diode has the tail's length so that the tail tracks its threshold.
 xmn1 n1 n1 vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ unit, long for matching
-xmn2 vbp n1 nr vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ four units, K = 4
+xmn2 vbc n1 nr vss sg13_lv_nmos w=8u l=2u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ four units, K = 4
 xr nr vss vss rppd w=0.5u l=14u b=4 $ sets the core current
+xmp_core_d vbc vbc vdd vdd sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 4 um2, so the 1:1 ratio holds to about 10%
+xmp_core_m n1 vbc vdd vdd sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches the core diode
+xmn_out vbp n1 vss vss sg13_lv_nmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one unit of core current into the output diode
 xmp_diode vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ tail length, so the tail tracks its threshold
-xmp_mirror n1 vbp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ matches the diode
 xcdec vbp vdd cap_cmim w=36.5u l=36.5u $ holds vbp against the tail driver's kick
 
 * POWER-DOWN CLAMPS
 xclamp_vbp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ pulls vbp to vdd
+xclamp_vbc vbc pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ pulls the core's gate to vdd
 xclamp_n1 n1 pdi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the core off
 
 * START-UP
-* sense is pulled high by one unit of bias current against an eighth of one
-xmp_sense sense vbp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ one unit of bias current
+* sense is pulled high by two units of the output branch against an eighth of the core current
+* and a leak of about a tenth. It mirrors vbp, not the core, so that the kick holds and the timer
+* waits until vbp itself conducts: on a supply ramp vbp rides up with vdd on its decoupling cap.
+xmp_sense sense vbp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ two output units
 xmn_sink sense n1 vss vss sg13_lv_nmos w=0.5u l=4u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ an eighth of the core unit
-xmn_leak sense pdb vss vss sg13_lv_nmos w=0.15u l=40u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ keeps sense low with the core off
+xmn_leak1 sense pdb leak_a vss sg13_lv_nmos w=0.15u l=40u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ four in series, about 0.15 uA, keeps sense low with the core off
+xmn_leak2 leak_a pdb leak_b vss sg13_lv_nmos w=0.15u l=40u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ one device alone took two thirds of the sense current at ss
+xmn_leak3 leak_b pdb leak_c vss sg13_lv_nmos w=0.15u l=40u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ of the leak stack
+xmn_leak4 leak_c pdb vss vss sg13_lv_nmos w=0.15u l=40u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ of the leak stack
 xmn_sense_pd sense pdi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ clears sense in power-down
 xst_p1 st_a sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NOR of sense and pd
 xst_p2 kick pdi st_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NOR of sense and pd
 xst_n1 kick sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ NOR of sense and pd
 xst_n2 kick pdi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ NOR of sense and pd
-xmn_kick vbp kick vss vss sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ pulls vbp down until current flows
+xmn_kick vbc kick vss vss sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ pulls the core's gate down until current flows
 
 * READY TIMER
 * An RC timer on rppd and MIM starts once sense is high. It waits for the core to settle and

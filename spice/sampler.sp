@@ -23,7 +23,7 @@ xtp2 tpg topsw_c vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.
 * top plate back up when the array reset pulls it below vcm. In layout the
 * PMOS needs an n-well of its own, tapped to well.
 xmnt top tng vcm vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ minimum L, W set by the ff off-current
-xmpt top tpg vcm well sg13_lv_pmos w=150u l=0.3u ng=30 as=23.2p ad=21.75p ps=169.3u pd=158.7u $ about 5 ns with the array at ss
+xmpt top tpg vcm well sg13_lv_pmos w=170u l=0.3u ng=34 as=26.1p ad=24.65p ps=190.44u pd=179.86u $ 4.6 ns with the array at ss, under the 5 ns that a full-scale step needs
 xmwv well tng vcm vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ charges the well only
 xmwd well tng vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ charges the well only
 

@@ -26,31 +26,38 @@ control logic as its RTL under d_cosim.
 | figure | tt | limit | run |
 |---|---|---|---|
 | valid conversions from power-down release | 6 of 6 | at least 6 | macro, schematic |
-| codes for the centres of 1002, 21, 769, 254, 513, 510 | 1002, 21, 769, 254, 513, 510 | within 32 LSB | macro, schematic |
-| distance from the end-point line | 0 LSB | at most 1 LSB | macro, schematic |
-| offset, gain error of the end-point line | 0 LSB, 0 %FS | reported | macro, schematic |
-| power from vdd and vref at 1 MS/s | 24.2 uW | at most 100 uW | macro, schematic |
+| codes for the centres of 1002, 21, 769, 254, 513, 510 | 1003, 21, 770, 255, 514, 511 | within 32 LSB | macro, schematic |
+| distance from the end-point line | 0.76 LSB | at most 1 LSB | macro, schematic |
+| offset, gain error of the end-point line | -0.02 LSB, 0.10 %FS | reported | macro, schematic |
+| power from vdd and vref at 1 MS/s | 25.8 uW | at most 100 uW | macro, schematic |
 | power-down release to first valid code | 2.25 us | at most 5 us (3 us stretch) | macro, schematic |
-| trim code found at wake-up | 39 | | macro, schematic |
-| comparator offset after trim, 10 mismatch samples | -0.27 to 1.10 mV | within 2 mV | offset, schematic |
+| trim code found at wake-up | 40 | | macro, schematic |
+| comparator offset after trim, 10 mismatch samples | -0.27 to 0.91 mV | within 2 mV | offset, schematic |
 | comparator offset at code 32, 10 mismatch samples | -16.6 to -9.8 mV | reported | offset, schematic |
-| bias ready after pd release, after a vdd ramp | 0.77 us, 0.42 us | at most 1.5 us | startup, schematic |
-| bias current error when ready rises | 0.04 %, 0.88 % | at most 5 % | startup, schematic |
-| power-down current, ff, 1.32 V, 95 C | 1.07 uA | at most 2 uA | pd, schematic |
+| bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
+| bias current error when ready rises | 0.002 %, 0.002 % | at most 5 % | startup, schematic |
+| power-down current, ff, 1.32 V, 95 C | 1.10 uA | at most 2 uA | pd, schematic |
 | track time constant spread over vin | 0.20 ns | 0.5 ns budget | sampler, schematic |
-| top-plate switch time constant, off-current | 2.0 ns, 0.22 nA | 5 ns at ss, 20 nA at ff | sampler, schematic |
+| top-plate switch time constant, off-current | 1.8 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, schematic |
+| top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0019 mV | 0.24 mV (project rows) | sampler, schematic |
 | gap from TG off to dac_ok, dac_ok to TG on | 0.63 ns, 0.48 ns | positive | sampler, schematic |
 | comparator decision time at 0.25 mV | 4.4 ns | 25 ns | comparator, schematic |
 | comparator noise (an estimate from .noise) | 136 uV rms | 200 uV | comparator, schematic |
-| MSB step error at the end of the clock-high half | 0.017 LSB | 0.25 LSB | cdac, schematic |
+| MSB step error at the end of the clock-high half | 0.034 LSB | 0.25 LSB (project row) | cdac, schematic |
 
 The whole macro also converts all six inputs at ss (1.08 V, -40 C) and ff (1.32 V, 95 C) in the
 same CI run. Rows still open at any corner are listed in signoff/pending with their measured
 figures. The offset bench finds each threshold by a ramp that is fine only within a few mV of
 zero, so its code-32 offset and its trim step are coarse (see signoff/pending).
 
-One macro run at tt took 13.7 minutes of wall time on its own core while other simulations shared
-the machine, and 23 minutes inside a full CI run with eight simulations at once. The plan budgets
+Five of the six codes are one above their centres in this run. A common shift of just over half
+an LSB would give that: the trim leaves up to half a step, about 0.8 LSB at tt, and the end-point
+line removes a common shift but not the rounding of each code. This run's trimmed offset was not
+measured on its own.
+
+One macro run at tt took 11.2 minutes of wall time (673 s) on its own core while the offset
+bench's ten ss samples ran beside it, and 23 minutes inside an earlier full CI run with eight
+simulations at once. The plan budgets
 8 minutes, so the macro is the longest run of CI.
 
 ## Ports
