@@ -80,7 +80,7 @@ abench_out [zero_d] [zero] bench_output
 
 .control
 set num_threads=1
-save v(bias_ready) v(vbp) v(xbias.sense) v(xbias.timer) v(xbias.n1) v(zero) v(comp) v(top) v(comp_ref) v(vcm) v(t0) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(bias_ready) v(vbp) v(xbias.sense) v(xbias.timer) v(zero) v(comp) v(top) v(comp_ref) v(vcm) v(t0) v(ready) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 run
 
 * BIAS
