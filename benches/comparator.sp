@@ -1,4 +1,4 @@
-comparator decision time, tail drop, hold, trim step, energy and noise
+comparator decision time, tail drop, hold, trim steps, energy and noise
 .option num_threads=1
 * Floating bank plates and sharp source corners stall the step control without rshunt. At
 * reltol=1e-4 a decision within 0.3 mV of the threshold is decided by solver error at ff.
@@ -7,7 +7,8 @@ comparator decision time, tail drop, hold, trim step, energy and noise
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
-vpd pd 0 0
+vpd pd_src 0 0
+rpd pd_src pd 200
 xbias pd vbp ready vdd 0 bias
 
 * REFERENCE PINS
@@ -26,17 +27,27 @@ xc_top inp 0 cap_cmim w=89.4u l=89.4u
 vnin inp_gate inp dc 0 ac 1
 
 * CLOCK, ENABLE AND TRIM
+* Logic pins are driven through 200 ohm with 0.5 ns edges, as from the control block's cells.
 .param offset=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5={vdd} half=0 noise_on=0 noise_load=1e15
-vclk clk 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+rclk clk_src clk 200
 ven en_pwl 0 pwl(0 0 11n 0 11.5n {vdd} 198.5n {vdd} 199n 0)
-ven_noise comp_en en_pwl {noise_on}
-vt0 t0 0 {bit0}
-vt1 t1 0 {bit1}
-vt2 t2 0 {bit2}
-vt3 t3 0 {bit3}
-vt4 t4 0 {bit4}
-vt5 t5 0 {bit5}
-vth th 0 {half}
+ven_noise en_src en_pwl {noise_on}
+ren en_src comp_en 200
+vt0 t0_src 0 {bit0}
+vt1 t1_src 0 {bit1}
+vt2 t2_src 0 {bit2}
+vt3 t3_src 0 {bit3}
+vt4 t4_src 0 {bit4}
+vt5 t5_src 0 {bit5}
+vth th_src 0 {half}
+rt0 t0_src t0 200
+rt1 t1_src t1 200
+rt2 t2_src t2 200
+rt3 t3_src t3 200
+rt4 t4_src t4 200
+rt5 t5_src t5 200
+rth th_src th 200
 
 * COMPARATOR UNDER TEST
 xcomp inp_gate inn clk comp_en t0 t1 t2 t3 t4 t5 th vbp comp vddc 0 comparator
@@ -58,18 +69,24 @@ save v(comp)
 let vmid = 0.5*@vt5[dc]
 let vfull = @vt5[dc]
 
-* THRESHOLD SEARCH
+* THRESHOLD SEARCHES
 * Bisection on the offset source. Each run decides at 1 mV below the trial offset and then at
 * the trial offset, and keeps the second decision, so that the comparator is in its cycling
 * state rather than in the one left by the operating point.
-let codes = vector(4)
-let thresholds_mv = vector(4)
+* Searches: code 32, 31 and 33 with th low, code 32 with th high, then codes 0 and 1. The
+* window of code 0 is centred on the threshold that the mid-code steps predict, and every
+* later window on the code-32 or code-0 threshold. A search that ends on a window edge is off
+* by at least 2.5 mV, so its step fails either limit.
+let codes = vector(6)
 let codes[0] = 32
 let codes[1] = 31
 let codes[2] = 33
 let codes[3] = 32
+let codes[4] = 0
+let codes[5] = 1
+let thresholds_mv = vector(6)
 let search = 0
-while search < 4
+while search < 6
   let code = codes[search]
   let bit = 0
   while bit < 6
@@ -77,18 +94,28 @@ while search < 4
     alterparam bit$&bit = $&level
     let bit = bit + 1
   end
+  let th_level = 0
   if search = 3
-    alterparam half = $&vfull
+    let th_level = vfull
   end
+  alterparam half = $&th_level
+  let centre = thresholds_mv[0]*1m
+  let span = 2.5m
+  let steps = 8
   if search = 0
-    let low = -8m
-    let high = 8m
-    let steps = 9
-  else
-    let low = thresholds_mv[0]*1m - 2.5m
-    let high = thresholds_mv[0]*1m + 2.5m
-    let steps = 7
+    let span = 8m
+    let steps = 10
   end
+  if search = 4
+    let centre = (thresholds_mv[0] - 16*(thresholds_mv[2] - thresholds_mv[1]))*1m
+    let span = 6m
+    let steps = 10
+  end
+  if search = 5
+    let centre = thresholds_mv[4]*1m
+  end
+  let low = centre - span
+  let high = centre + span
   let k = 0
   while k < steps
     let mid = 0.5*(low + high)
@@ -107,9 +134,13 @@ while search < 4
   let thresholds_mv[search] = 500*(low + high)
   let search = search + 1
 end
-let trim_step_mv = 0.5*(thresholds_mv[2] - thresholds_mv[1])
-let half_step_mv = thresholds_mv[0] - thresholds_mv[3]
 let offset_mv = thresholds_mv[0]
+let trim_step_31_32_mv = thresholds_mv[0] - thresholds_mv[1]
+let trim_step_32_33_mv = thresholds_mv[2] - thresholds_mv[0]
+let trim_step_lsb_mv = thresholds_mv[5] - thresholds_mv[4]
+let half_step_mv = thresholds_mv[0] - thresholds_mv[3]
+let half_step_ratio = half_step_mv/(0.5*(trim_step_31_32_mv + trim_step_32_33_mv))
+let offset_code0_mv = thresholds_mv[4]
 
 * DECISION RUN
 * code 32 with th low, the input 0.25 mV above the threshold found above, after a
@@ -152,9 +183,13 @@ echo "tdec_ns = $&tdec_ns"
 echo "tail_drop_mv = $&tail_drop_mv"
 echo "hold_ok = $&hold_ok"
 echo "energy_pj = $&energy_pj"
-echo "trim_step_mv = $&trim_step_mv"
+echo "trim_step_31_32_mv = $&trim_step_31_32_mv"
+echo "trim_step_32_33_mv = $&trim_step_32_33_mv"
+echo "trim_step_lsb_mv = $&trim_step_lsb_mv"
 echo "half_step_mv = $&half_step_mv"
+echo "half_step_ratio = $&half_step_ratio"
 echo "offset_mv = $&offset_mv"
+echo "offset_code0_mv = $&offset_code0_mv"
 
 * NOISE
 * ngspice devices are silent in transient, so this is an estimate: the input-referred

@@ -37,17 +37,34 @@ class GeneratedNetlists(unittest.TestCase):
         self.assertEqual(sum(1 for plate, node in units if plate == "bt" and node == "bt"), 1)
 
 
-    def test_trim_banks_are_binary_and_on_opposite_nodes(self):
+    def test_trim_banks_are_binary_and_complementary(self):
         text = read("spice/comparator.sp")
         self.assertNotRegex(text, r"(?im)\sm\s*=")
         for bit in range(6):
-            switched = re.findall(rf"(?m)^xtbc{bit}_\d+ (\S+) tbbot{bit} cap_cmim", text)
-            copy = re.findall(rf"(?m)^xtac{bit}_\d+ (\S+) tabot{bit} cap_cmim", text)
-            self.assertEqual(len(switched), 2 ** bit)
-            self.assertEqual(len(copy), 2 ** bit)
-            self.assertEqual(set(switched), {"xb"})
-            self.assertEqual(set(copy), {"xa"})
+            self.assertRegex(text, rf"(?m)^xt{bit}c_n t{bit}n t{bit}i vss ")
+            for bank, node, gate in (("tb", "xb", f"t{bit}i"), ("ta", "xa", f"t{bit}n")):
+                upper = re.findall(rf"(?m)^x{bank}c{bit}_\d+ (\S+) {bank}bot{bit} cap_cmim w=1\.14u l=1\.14u$", text)
+                lower = re.findall(rf"(?m)^x{bank}p{bit}_\d+ {bank}bot{bit} (\S+) cap_cmim w=1\.14u l=1\.14u$", text)
+                switches = re.findall(rf"(?m)^x{bank}sw{bit}_\d+ {bank}bot{bit} (\S+) vss vss sg13_lv_nmos ", text)
+                self.assertEqual(len(upper), 2 ** bit)
+                self.assertEqual(len(lower), 2 ** bit)
+                self.assertEqual(len(switches), 2 ** bit)
+                self.assertEqual(set(upper), {node})
+                self.assertEqual(set(lower), {"vss"})
+                self.assertEqual(set(switches), {gate})
 
+
+    def test_half_step_and_balance_units(self):
+        text = read("spice/comparator.sp")
+        units = {}
+        for name, node, bottom in re.findall(r"(?m)^x(half_[ab]|keep_[ab])_top (\S+) (\S+) cap_cmim w=1\.14u l=1\.14u$", text):
+            gate = re.search(rf"(?m)^x{name}_sw {bottom} (\S+) vss vss sg13_lv_nmos ", text).group(1)
+            self.assertRegex(text, rf"(?m)^x{name}_bot {bottom} vss cap_cmim w=1\.14u l=1\.14u$")
+            units[name] = (node, gate)
+        self.assertEqual(units, {"half_a": ("xa", "thi"), "keep_a": ("xa", "vdd"),
+                                 "half_b": ("xb", "vss"), "keep_b": ("xb", "vss")})
+        self.assertEqual(len(re.findall(r"(?m)^xfix_xa_\d+ xa vss cap_cmim", text)),
+                         len(re.findall(r"(?m)^xfix_xb_\d+ xb vss cap_cmim", text)))
 
 if __name__ == "__main__":
     unittest.main()
