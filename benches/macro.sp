@@ -21,8 +21,10 @@ cref vref 0 100p
 vcm_source vcm_src 0 {vcm}
 rcm vcm_src vcm 10
 ccm vcm 0 100p
-vclk clk 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
-vpd pd 0 pwl(0 {vdd} {t_release} {vdd} {t_release+0.5n} 0)
+vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+rclk clk_src clk 200
+vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+0.5n} 0)
+rpd pd_src pd 200
 
 * INPUT SEQUENCER
 * A bench counter of valid pulses picks the next input while the array holds the last sample.
@@ -44,7 +46,7 @@ cin vin 0 1p
 xdut vdd 0 vref vcm vin clk pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + valid ready trim5 trim4 trim3 trim2 trim1 trim0 hurrywake
 
-.tran 0.1n 9.6u
+.tran 1n 9.6u
 
 .control
 set num_threads=1

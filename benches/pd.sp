@@ -13,8 +13,10 @@ cref vref 0 100p
 vcm_source vcm_src 0 {vcm}
 rcm vcm_src vcm 10
 ccm vcm 0 100p
-vclk clk 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
-vpd pd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+rclk clk_src clk 200
+vpd pd_src 0 {vdd}
+rpd pd_src pd 200
 
 * full-scale input, the worst case for the sampler's off TGs
 vin_source vin_src 0 {vref}
@@ -24,7 +26,7 @@ cin vin 0 1p
 xdut vdd 0 vref vcm vin clk pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + valid ready trim5 trim4 trim3 trim2 trim1 trim0 hurrywake
 
-.tran 0.5n 3u
+.tran 2n 3u
 
 .control
 set num_threads=1

@@ -68,6 +68,7 @@ tran 0.1n 3400n 0 0.5n
 * failed measure still reports its error in the log.
 
 meas tran supply find v(vdd) at=10n >> measures.txt
+let top_offset = v(top) - v(vcm)
 let lo = 0.1*supply
 let hi = 0.9*supply
 let mid = 0.5*supply
@@ -112,6 +113,14 @@ print gap_off_ns
 let ref_gap_off_ns = (t_ref9_on - max(t_gn_off, t_gp_off))*1e9
 print ref_gap_off_ns
 
+* PEDESTAL OF THE TOP-PLATE SWITCH
+* top plate against vcm before topsw rises and once the switch is off, while the TGs still hold
+* the bottom plates
+meas tran top_closed find top_offset at=269n >> measures.txt
+meas tran top_opened find top_offset at=$&t_gn_start >> measures.txt
+let topsw_pedestal_mv = (top_opened - top_closed)*1000
+print topsw_pedestal_mv
+
 * DRIVE ENERGY OF ONE CONVERSION
 * from 100 ns to 400 ns the TGs and the top-plate switch each open and close once
 meas tran charge integ i(vsupply_sampler) from=100n to=400n >> measures.txt
@@ -122,7 +131,6 @@ print drive_energy_pj
 * 63% point of the sampled voltage after each 50 mV step
 let sampled = v(b9) - v(top)
 let sampled_lsb = v(b0) - v(top)
-let top_offset = v(top) - v(vcm)
 let tau = vector(5)
 let step_at = vector(5)
 let step_at[0] = 700n

@@ -5,8 +5,14 @@ bias start-up from power-down release and from a supply ramp
 * case 1 wakes from pd at 1 us on a steady supply, case 2 ramps its own supply with pd low
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 pwl(0 0 0.5u 0 1.5u {vdd})
-vpd1 pd1 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
-vpd2 pd2 0 0
+* pd comes through 200 ohm and a 5 fF wire. Without the wire the pd edge stalled the time step
+* at ff, 1.08 V, 95 C.
+vpd1 pd1_src 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
+rpd1 pd1_src pd1 200
+cpd1 pd1 0 5f
+vpd2 pd2_src 0 0
+rpd2 pd2_src pd2 200
+cpd2 pd2 0 5f
 
 * CELLS UNDER TEST
 xbias1 pd1 vbp1 ready1 vdd1 0 bias
@@ -17,9 +23,11 @@ xbias2 pd2 vbp2 ready2 vdd2 0 bias
 vcm vcm_src 0 {vcm}
 xr_vcm vcm_src vcm 0 rsil w=2u l=2.4u
 xc_vcm vcm 0 cap_cmim w=258u l=258u
-vclk1 clk1 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+vclk1 clk1_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+rclk1 clk1_src clk1 200
 xcomp1 vcm vcm clk1 0 0 0 0 0 0 vdd1 0 vbp1 comp1 vdd1 0 comparator
-vclk2 clk2 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+vclk2 clk2_src 0 pulse(0 {vdd} 10n 0.5n 0.5n 30.75n 62.5n)
+rclk2 clk2_src clk2 200
 xcomp2 vcm vcm clk2 0 0 0 0 0 0 vdd2 0 vbp2 comp2 vdd2 0 comparator
 
 * CURRENT PROBES
@@ -29,7 +37,7 @@ vprobe1 dprobe1 0 0
 xprobe2 dprobe2 vbp2 vdd2 vdd2 sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 vprobe2 dprobe2 0 0
 
-.tran 1n 6u
+.tran 2n 6u
 .control
 set num_threads=1
 save v(vdd1) v(pd1) v(ready1) v(ready2) i(vprobe1) i(vprobe2)

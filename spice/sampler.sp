@@ -119,12 +119,17 @@ xk8n dac_ok ok_b vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd
 xk8p dac_ok ok_b vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u $ twice the NMOS
 
 * TG TURN-ON INTERLOCK
-* The TGs turn on only after dac_ok is seen low at the pin, three stages later,
-* so that the array's reference switches are already off.
+* The TGs turn on only after dac_ok is seen low at the pin, five stages later,
+* so that the array's reference switches are already off. The array's enable
+* path is four gates deep, so three long-L stages give it margin at ss.
 xk9n ok_d1 dac_ok vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum, logic only
 xk9p ok_d1 dac_ok vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ twice the NMOS
-xk10n ok_d2 ok_d1 vss vss sg13_lv_nmos w=0.3u l=1.0u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long L, margin for the array's own enable delay
+xk10n ok_d2 ok_d1 vss vss sg13_lv_nmos w=0.3u l=1.0u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long L, about 0.45 ns a stage
 xk10p ok_d2 ok_d1 vdd vdd sg13_lv_pmos w=0.6u l=1.0u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ twice the NMOS
-xk11n okb ok_d2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum, logic only
-xk11p okb ok_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ twice the NMOS
+xk12n ok_d3 ok_d2 vss vss sg13_lv_nmos w=0.3u l=1.0u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long L, about 0.45 ns a stage
+xk12p ok_d3 ok_d2 vdd vdd sg13_lv_pmos w=0.6u l=1.0u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ twice the NMOS
+xk13n ok_d4 ok_d3 vss vss sg13_lv_nmos w=0.3u l=1.0u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long L, about 0.45 ns a stage
+xk13p ok_d4 ok_d3 vdd vdd sg13_lv_pmos w=0.6u l=1.0u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ twice the NMOS
+xk11n okb ok_d4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum, logic only
+xk11p okb ok_d4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ twice the NMOS
 .ends sampler
