@@ -133,3 +133,87 @@ Second review
        wait and the search the TGs are off and the bottom plates grounded, and topsw opens once
        before the six comparisons.
      - function rows (macro bench, waking at 98% after the trim); offset rows (offset bench)
+
+Review of the first landing
+---------------------------
+
+The first landing (all four blocks on the schematic, the logic under d_cosim) was reviewed by
+reading its netlists, benches and RTL against one full sign-off run, and the plan's sections on
+the drawn array, the model and the CI budget were checked by hand against their budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The trim step was 1.6 mV at tt and about 2.1 mV at ff against about 1 mV a step, and the
+       31 to 32 step was 36% larger than the 32 to 33 step. The residual after trim was above
+       half an LSB at ss and 95 C and gave 0.76 LSB of INL at tt.
+     - high
+     - Complementary trim banks of half units, so that every step lies between 0.6 and 1.4 mV
+       at every corner, with the half step centring the residual. Most of the untrimmed
+       offset (about -10 mV at tt with the drawn array) comes from the top-plate switch, whose
+       opening lifts the top plate 13.2 mV in the sampler bench at tt, against -0.54 mV for
+       the comparator alone. The trim search runs with the same switch
+       sequence and absorbs it. A half-width dummy switch would cancel it but doubles the
+       junction on the top plate, against the leak limit at ff, so it was not added.
+     - project rows trim_step_31_32, trim_step_32_33 and trim_step_lsb (comparator bench) at
+       every corner; offset_trimmed; dc_linearity; the pedestal is printed by the sampler bench
+   * - 17
+     - The offset bench's threshold ramp was fine only near zero: four values of the untrimmed
+       offset over 30 samples, trim steps from 0.08 to 3.7 mV at tt.
+     - medium
+     - A successive approximation of the comparator's reference in the bench, halving its move
+       after each comparison, fine to better than 0.1 mV over +-49 mV at code 32.
+     - offset bench at every corner (offset_trimmed, offset_untrimmed, trim_step_mv)
+   * - 18
+     - CI took 48 to 60 minutes, because every deck stepped at most 0.1 or 0.2 ns and the trim
+       fault reran 30 offset samples of 4 to 5 minutes.
+     - high
+     - tstep chosen per deck with the macro's codes, trim code and wake time unchanged at tt, ss
+       and ff; shorter offset windows; the trim fault aimed at a comparator row; the two
+       configurations run side by side.
+     - wall time printed by .ci/run; ci_time on the pending list until it is within 30 minutes
+   * - 19
+     - Side dummies with their top plates on vss take away the fringe that every inner column's
+       bottom plate gets from its neighbours' top-plate lines, so the bit that holds both edge
+       columns is 3 to 6 fF short and the worst-code DNL reaches 0.57 to 0.80 LSB.
+     - high
+     - The side dummy columns' top plates go to top (about 0.75 pF more on the top plate).
+     - extracted weights and MSB-to-top coupling printed by ``make weights`` in CI; dnl_model on
+       the extracted array (pending, model)
+   * - 20
+     - A fault planted in the array netlist alone cannot reach the extracted array, which every
+       bench then simulates.
+     - high
+     - The schematic generator and the drawing script read one placement table.
+     - test of the generated netlists; fault_array_unit (pending, model)
+   * - 21
+     - The CI budget counted 3 CPU minutes for the trim fault and ran the analog configuration
+       after the models one, about 32 minutes in series.
+     - medium
+     - Budget corrected; both configurations run side by side.
+     - wall time printed by .ci/run
+   * - 22
+     - The drawn b9 carries about 1 pF beyond its units, and the array bench started its step
+       with dac_ok already high, so the delay through dac_ok to the switch gates was outside its
+       31 ns.
+     - low
+     - The array bench steps from dac_ok rising through a 200 ohm source and loads the top plate
+       with the comparator and its bias cell.
+     - msb_settling on the extracted array at every corner (cdac configuration)
+   * - 23
+     - The kit's density rules fail on a lone array of 81% Metal5.
+     - low
+     - None needed. Density is left to the chip, since the array is no finished tile.
+     - README, Layout
+   * - 24
+     - clk and pd were fed from ideal sources without source impedance.
+     - low
+     - Every bench feeds them through 200 ohm with 0.5 ns edges.
+     - every bench

@@ -24,6 +24,22 @@ Benches
   comp in each window as the decision, but the comparator clears comp whenever comp_en falls, so
   it read the ramp at the first clear. Bench flops now sample comp and comp_en at each rising
   clock edge, as the logic does, and the first comparison that reads 0 marks the threshold.
+- **The offset bench's threshold ramp was fine only near zero.** It gave four values of the
+  untrimmed offset over 30 samples and trim steps from 0.08 to 3.7 mV at tt. The bench now runs
+  a successive approximation of the comparator's reference, halving the move after each
+  comparison, and prints nothing when a search is unfinished or runs out of reach.
+- **The first successive-approximation bench stopped with 'timestep too small'.** Behavioural
+  sources that switched the trim pins and the search windows on ``time``, and a gate on the
+  solved clk node, stalled the Newton iteration. The windows are now PWL sources with 2 ns edges
+  that also blend the trim pins, and the search reads only the bench flops' bridge outputs.
+- **One sample then stopped at a comparison within a few tens of microvolts of the threshold**,
+  with both latch outputs rising together (tt, 1 ns tstep, reltol = 1e-4). The search drives
+  the late comparisons into the range that the comparator bench already found decided by solver
+  error at reltol = 1e-4. The offset bench now runs at reltol = 1e-5, as the comparator bench
+  does, and makes ten comparisons a window rather than up to twenty.
+- **The start-up bench stopped at the pd edge at ff, 1.08 V and 95 C** (crossings, 'timestep too
+  small' at pd1). pd reached the bias cell's input through 200 ohm with no capacitance on the
+  node. The bench now puts a 5 fF wire on each pd node.
 - **A settling measure found no crossing.** A ``{param}`` in a control-block ``meas`` is not
   evaluated. Levels in control blocks are literal values of the corner's parameters.
 
@@ -34,6 +50,14 @@ Trim
   ends with its residual between minus one step and zero whatever fixed capacitance is added,
   because that capacitance only moves the raw offset. The half-step capacitor is switched in
   while the search runs and out afterwards, which moves the residual to within half a step.
+- **The trim step was 1.6 mV at tt and 2.1 mV at ff, and the 31 to 32 step was about 36%
+  larger than the 32 to 33 step.** The bank switched whole units onto xb alone, so the load on
+  xb changed with the code, and the step with it. Every trim unit is now a unit over a second
+  unit to ground, switched at the lower plate so that it moves half a unit, and the complement
+  of each bit switches the same units onto xa. The sum of the two nodes is then the same at
+  every code. 35 fixed units a side and a 0.5 kohm resistor in the tail's source, which holds
+  the pair's current down at ff where the step was largest, give steps of 1.03 to 1.06 mV at tt,
+  0.63 to 0.69 mV at ss and 1.28 to 1.32 mV at ff (comparator bench, schematic).
 
 Sampler
 -------
@@ -50,6 +74,10 @@ Sampler
 - **The top-plate switch's 5.1 ns at ss was above the 5 ns that a full-scale step after wake-up
   needs** (second review of the plan, case 1). The PMOS is now 170 um wide: 4.56 ns at ss and
   9.9 nA at ff (sampler bench, schematic, one run at each corner).
+- **The b9 reference NMOS was still on 0.12 ns after the first TG turned on at tt**, once the
+  array's own switch gates were measured rather than dac_ok, since their drivers lag dac_ok.
+  The TG turn-on interlock has two more long-channel stages, which give 0.84 ns at tt, 0.76 ns
+  at ss and 0.92 ns at ff (sampler bench, extracted array).
 - **The sampler bench's operating point failed at ss when starting from the array reset state.**
   The bench sets ``.nodeset`` on vref, vcm, vin and the top plate.
 - **A time constant from the settling area was dominated by solver residue.** About 20 uV of
@@ -97,3 +125,10 @@ Comparator and bias
   holds and the timer waits until vbp itself conducts (0.009% at ss).
 - **An edit of the bias cell dropped its power-down clamps**, and the pd bench read 21 uA at ff
   with the core running. The clamps are back, with one more on the core's gate (1.10 uA).
+
+Array layout
+------------
+
+- **The first array schematic held only the active units**, so it could not match a drawing with
+  a dummy ring. The schematic generator and the drawing script now read one placement table,
+  and the generator types every dummy unit too.

@@ -1,0 +1,136 @@
+Crossings
+=========
+
+The sign-off corners pair slow transistors with cold and wcs passives, and fast transistors with
+hot and bcs passives. ``make crossings`` runs each block's shortest bench once at the four
+crossings below, outside CI, with no mismatch samples. The benches use the drawn array's
+extracted netlist and the other blocks' schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 95 C
+     - wcs
+   * - ff_low_hot
+     - ff
+     - 1.08 V
+     - 95 C
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - 95 C
+     - wcs
+
+Results
+-------
+
+Every row that the four benches hold was met at every crossing. The start-up bench first
+stopped at ff_low_hot with 'timestep too small' on its pd node (see the design failures). The
+bench now puts a 5 fF wire on pd, and that crossing was run again on its own with
+``signoff sim`` on the same configuration. Its figures below come from that second run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_low_hot
+     - ss_bcs
+     - ff_wcs
+     - Limit
+   * - bias ready after pd release (us)
+     - 1.03
+     - 0.66
+     - 0.87
+     - 0.96
+     - 1.5
+   * - bias ready after a supply ramp (us)
+     - 0.78
+     - 0.30
+     - 0.70
+     - 0.57
+     - 1.5
+   * - bias current error at ready (%)
+     - 0.002
+     - 0.020
+     - 0.012
+     - 0.002
+     - 5
+   * - top-plate switch time constant (ns)
+     - 2.78
+     - 1.16
+     - 3.90
+     - 1.24
+     - 5
+   * - top-plate switch off-current (nA)
+     - 2.2
+     - 8.4
+     - 0.02
+     - 9.9
+     - 20
+   * - sampled error 230 ns into the first track (mV)
+     - 0.0004
+     - 0.019
+     - 0.0000
+     - 0.026
+     - 0.24
+   * - TG off to dac_ok, dac_ok to TG on (ns)
+     - 1.02, 2.18
+     - 0.68, 1.68
+     - 0.88, 1.68
+     - 0.51, 1.33
+     - 0.2
+   * - TG off to b9 reference on, reference off to TG on (ns)
+     - 2.33, 1.26
+     - 1.49, 1.11
+     - 2.24, 0.76
+     - 1.07, 0.92
+     - 0.2
+   * - top-plate switch pedestal (mV, printed only)
+     - 11.6
+     - 17.8
+     - 8.0
+     - 17.4
+     -
+   * - trim steps 31 to 32, 32 to 33, 0 to 1 (mV)
+     - 0.99, 1.01, 1.08
+     - 1.12, 1.12, 1.18
+     - 0.65, 0.63, 0.71
+     - 1.22, 1.22, 1.26
+     - 0.6 to 1.4
+   * - comparator decision at 0.25 mV (ns)
+     - 9.3
+     - 4.9
+     - 11.5
+     - 5.3
+     - 25
+   * - comparator noise, estimate from .noise (uV rms)
+     - 133
+     - 149
+     - 87
+     - 134
+     - 200
+   * - MSB step error at the end of the clock-high half (LSB)
+     - 0.019
+     - 0.012
+     - 0.017
+     - 0.016
+     - 0.25
+
+The trim step at ss_bcs (0.63 mV) has the same small margin to its lower limit as at the ss
+corner. The pedestal is largest at the fast crossings, where the trim range (code 0 at -37 mV at
+ff_low_hot and -40 mV at ff_wcs, comparator bench) still covers it several times over.

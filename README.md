@@ -19,46 +19,79 @@ matching so that 3 sigma of the mid-code DNL is 0.35 LSB with kc = 1 %um.
 
 ## Results
 
-Figures from `signoff sim signoff/hurrywake.toml BENCH --corner tt` on the schematic (no layout
-is drawn yet). The whole-macro run is ngspice with every analog block as transistors and the
-control logic as its RTL under d_cosim.
+Figures from `signoff sim signoff/hurrywake.toml BENCH --corner tt` (and `signoff/cdac.toml` for
+the cdac bench). The array is drawn, and every bench that holds it (macro, pd, sampler, offset
+and cdac) simulates its extracted netlist with the other blocks' schematics. The comparator and
+startup benches have no array. The whole-macro run is ngspice with every analog block as
+transistors and the control logic as its RTL under d_cosim.
 
 | figure | tt | limit | run |
 |---|---|---|---|
-| valid conversions from power-down release | 6 of 6 | at least 6 | macro, schematic |
-| codes for the centres of 1002, 21, 769, 254, 513, 510 | 1003, 21, 770, 255, 514, 511 | within 32 LSB | macro, schematic |
-| distance from the end-point line | 0.76 LSB | at most 1 LSB | macro, schematic |
-| offset, gain error of the end-point line | -0.02 LSB, 0.10 %FS | reported | macro, schematic |
-| power from vdd and vref at 1 MS/s | 25.8 uW | at most 100 uW | macro, schematic |
-| power-down release to first valid code | 2.25 us | at most 5 us (3 us stretch) | macro, schematic |
-| trim code found at wake-up | 40 | | macro, schematic |
-| comparator offset after trim, 10 mismatch samples | -0.27 to 0.91 mV | within 2 mV | offset, schematic |
-| comparator offset at code 32, 10 mismatch samples | -16.6 to -9.8 mV | reported | offset, schematic |
+| valid conversions from power-down release | 6 of 6 | at least 6 | macro, extracted array |
+| codes for the centres of 1002, 21, 769, 254, 513, 510 | 1002, 21, 769, 254, 513, 510 | within 32 LSB | macro, extracted array |
+| distance from the end-point line | 0 LSB | at most 1 LSB | macro, extracted array |
+| power from vdd and vref at 1 MS/s | 30.6 uW | at most 100 uW | macro, extracted array |
+| power-down release to first valid code | 2.25 us | at most 5 us (3 us stretch) | macro, extracted array |
+| trim code found at wake-up | 41 | | macro, extracted array |
+| comparator offset after trim, 2 mismatch samples | -0.02 to 0.39 mV | within 2 mV | offset, extracted array |
+| comparator offset at code 32, 2 mismatch samples | -9.7 to -9.5 mV | reported | offset, extracted array |
+| trim steps 31 to 32, 32 to 33, 0 to 1 | 1.04, 1.03, 1.06 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
+| comparator decision time at 0.25 mV | 6.2 ns | 25 ns (project row) | comparator, schematic |
+| comparator noise (an estimate from .noise) | 117 uV rms | 200 uV (project row) | comparator, schematic |
 | bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
 | bias current error when ready rises | 0.002 %, 0.002 % | at most 5 % | startup, schematic |
-| power-down current, ff, 1.32 V, 95 C | 1.10 uA | at most 2 uA | pd, schematic |
-| track time constant spread over vin | 0.20 ns | 0.5 ns budget | sampler, schematic |
-| top-plate switch time constant, off-current | 1.8 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, schematic |
-| top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0019 mV | 0.24 mV (project rows) | sampler, schematic |
-| gap from TG off to dac_ok, dac_ok to TG on | 0.63 ns, 0.48 ns | positive | sampler, schematic |
-| comparator decision time at 0.25 mV | 4.4 ns | 25 ns | comparator, schematic |
-| comparator noise (an estimate from .noise) | 136 uV rms | 200 uV | comparator, schematic |
-| MSB step error at the end of the clock-high half | 0.034 LSB | 0.25 LSB (project row) | cdac, schematic |
+| power-down current | 0.12 uA | at most 2 uA | pd, extracted array |
+| track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
+| top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
+| top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0002 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
+| TG off to dac_ok, dac_ok to TG on | 0.63 ns, 1.42 ns | 0.2 ns (project rows) | sampler, extracted array |
+| TG off to b9 reference on, reference off to TG on | 1.42 ns, 0.84 ns | 0.2 ns (project rows) | sampler, extracted array |
+| top plate's rise as the top-plate switch opens | 13.2 mV | printed | sampler, extracted array |
+| MSB step error 31 ns after dac_ok rises | 0.018 LSB | 0.25 LSB (project row) | cdac, extracted array |
 
-The whole macro also converts all six inputs at ss (1.08 V, -40 C) and ff (1.32 V, 95 C) in the
-same CI run. Rows still open at any corner are listed in signoff/pending with their measured
-figures. The offset bench finds each threshold by a ramp that is fine only within a few mV of
-zero, so its code-32 offset and its trim step are coarse (see signoff/pending).
+CI runs every row at tt, ss (1.08 V, -40 C) and ff (1.32 V, 95 C), and its log holds those
+figures. Rows still open at any corner are listed in signoff/pending with their measured
+figures. doc/crossings.rst records the block benches at the crossings of the corners.
 
-Five of the six codes are one above their centres in this run. A common shift of just over half
-an LSB would give that: the trim leaves up to half a step, about 0.8 LSB at tt, and the end-point
-line removes a common shift but not the rounding of each code. This run's trimmed offset was not
-measured on its own.
+The untrimmed offset of about -10 mV at tt comes mostly from the top-plate switch. The
+comparator alone gives -0.54 mV at code 32, while the top plate rises 13.2 mV as the switch
+opens in the sampler bench, whose load and timing differ from the offset bench's. The trim
+search runs with the same switch, so it removes that rise with the comparator's own offset.
 
-One macro run at tt took 11.2 minutes of wall time (673 s) on its own core while the offset
-bench's ten ss samples ran beside it, and 23 minutes inside an earlier full CI run with eight
-simulations at once. The plan budgets
-8 minutes, so the macro is the longest run of CI.
+## Run time
+
+ngspice takes tstep as its largest time step, so each deck's tstep follows what it resolves
+(1 ns for the macro and offset benches). The macro gave the same codes, trim code and wake time
+at tt, ss and ff with 1 ns as with 0.1 ns, and power within 0.2%. About 70% of its time points
+fall in the few ns after each clock edge, where the comparator regenerates, the logic's outputs
+switch and the array settles, and 85% of its time goes into loading the matrix. One macro run
+at tt took 10 minutes of wall time while other simulations shared the machine.
+
+## Layout
+
+scripts/draw_cdac.py draws the array with klayout.db into build/gds/cdac.gds (`make layout`,
+never committed). It reads layout/cdac_placement.txt, which scripts/gen_cdac.py also reads to
+type out spice/cdac.sp, so that LVS compares like with like. The units stand in whole columns
+in common-centroid order inside a ring of dummies, the top plate runs on TopMetal1, and under
+each column a reference-switch slice is sized to its units. The side dummy columns' top plates
+go to top, so that every active column sees the same fringe. doc/cdac_layout.png is a picture
+of the drawing, generated by scripts/cdac_png.py (`make picture`).
+
+| figure | value | run |
+|---|---|---|
+| DRC, LVS | clean, match | `signoff run signoff/cdac.toml` |
+| block area | 52,584 um2 | draw_cdac.py |
+| unit capacitance to top | 12.11 fF | `make weights`, extracted array |
+| b9 to b0 weights against their units | 512.006 to 0.999 | `make weights`, extracted array |
+| b9 to top outside its own units | 0.074 fF | `make weights`, extracted array |
+| largest distance from an N+ area to a substrate tie (LU.b) | 5.03 um | `make kit-rules` |
+| smallest space beside a wide Metal5 line | 0.260 um against 0.24 um | `make kit-rules` |
+
+Density is a chip-level check, and the array is no finished tile, so the cdac configuration
+leaves density unset and the chip's fill takes care of it. `make kit-rules` measures LU.b and the
+wide-line spaces with the project's own script, scripts/kit_rules.py. For one of its test
+cases, two wide lines that face each other below the wide-line space along a run where their
+edges coincide, the kit's DRC deck run on the same shapes reported nothing.
 
 ## Ports
 
@@ -95,22 +128,28 @@ binary search of the trim code from 32 with the comparator's half-step capacitor
 | spice/ | one block a file; cdac.sp and comparator.sp are typed out by scripts/gen_cdac.py and scripts/gen_comparator.py |
 | rtl/ | sar_ctrl.sv and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| scripts/ | the array and comparator generators and the macro bench's figures |
-| tests/ | unit tests, planted faults |
-| doc/ | design review table and design failures |
+| signoff/ | the two signoff configurations, the locked limits and the pending list |
+| scripts/ | the array and comparator generators, the array's drawing, weights and picture, the kit-rule script, the crossings and the macro bench's figures |
+| tests/ | unit tests, their cases and the planted faults |
+| layout/ | the array's placement table |
+| doc/ | design review table, design failures, crossings and the layout picture |
 
 ## Commands
 
 - `make` builds the logic and runs the whole macro at tt, printing its codes and figures.
 - `make test` runs the unit tests (the project's test command).
 - `make bench BENCH=offset CORNER=ss` runs one bench at one corner.
+- `make layout`, `make weights` and `make kit-rules` draw the array, print its extracted weights
+  and measure the two kit rules.
+- `make crossings` runs each block's shortest bench at the four crossings, outside CI.
 
 ## Tools
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
 its d_cosim and Icarus library, Icarus Verilog 13, Python 3 and the IHP SG13G2 PDK under
 PDK_ROOT. `signoff run signoff/hurrywake.toml` runs every bench at the typical, slow and fast
-corners and judges each figure against the specification. Its last line is the verdict, and only
+corners and judges each figure against the specification, and `signoff run signoff/cdac.toml`
+checks the drawn array (DRC, LVS and its settling bench). .ci/run starts the two side by side
+and prints its wall time. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
