@@ -156,12 +156,13 @@ the drawn array, the model and the CI budget were checked by hand against their 
        half an LSB at ss and 95 C and gave 0.76 LSB of INL at tt.
      - high
      - Complementary trim banks of half units, so that every step lies between 0.6 and 1.4 mV
-       at every corner, with the half step centring the residual. Most of the untrimmed
-       offset (about -10 mV at tt with the drawn array) comes from the top-plate switch, whose
-       opening lifts the top plate 13.2 mV in the sampler bench at tt, against -0.54 mV for
-       the comparator alone. The trim search runs with the same switch
-       sequence and absorbs it. A half-width dummy switch would cancel it but doubles the
-       junction on the top plate, against the leak limit at ff, so it was not added.
+       at every corner, with the half step centring the residual at tt and ff. At ss the
+       residual is still +0.33 to +0.60 mV over three samples, and the item stays pending.
+       Most of the untrimmed offset (about -10 mV at tt with the drawn array) comes from the
+       top-plate switch, whose opening lifts the top plate 13.2 mV in the sampler bench at tt,
+       against -0.54 mV for the comparator alone. The trim search opens the same switch, so
+       it absorbs the rise. A half-width dummy switch would cancel it but doubles the junction
+       on the top plate, against the leak limit at ff, so it was not added.
      - project rows trim_step_31_32, trim_step_32_33 and trim_step_lsb (comparator bench) at
        every corner; offset_trimmed; dc_linearity; the pedestal is printed by the sampler bench
    * - 17

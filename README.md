@@ -56,7 +56,10 @@ figures. doc/crossings.rst records the block benches at the crossings of the cor
 The untrimmed offset of about -10 mV at tt comes mostly from the top-plate switch. The
 comparator alone gives -0.54 mV at code 32, while the top plate rises 13.2 mV as the switch
 opens in the sampler bench, whose load and timing differ from the offset bench's. The trim
-search runs with the same switch, so it removes that rise with the comparator's own offset.
+search opens the same switch, so it removes that rise with the comparator's own offset. At tt
+and ff the half step centres the residual. At ss the residual is +0.33 to +0.60 mV over three
+samples against a half step of 0.32 mV, so the search sees less offset there than the
+conversions do, and the item stands in signoff/pending.
 
 ## Run time
 
