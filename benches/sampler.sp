@@ -44,9 +44,10 @@ xlogic_msb msb_n d9 vdd 0 logic_out
 * SAMPLER AND ARRAY
 xdut vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw dac_ok vdd_sampler 0 sampler
 xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 d9 dac_en dac_ok vref vdd 0 cdac
-xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm 0 0 0 wires
-* comparator gate stand-in until the comparator cell exists
-xcgate top 0 cap_cmim w=4.42u l=4.42u
+xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vbp comp 0 wires
+* comparator in reset with its trim at zero, as the top plate sees it through track and sampling
+xbias 0 vbp bias_ready vdd 0 bias
+xcomp top vcm vdd 0 0 0 0 0 0 0 0 vbp comp vdd 0 comparator
 
 * OFF-CURRENT
 * A second sampler, open, with its top plate held at 0 V and vcm at 0.5 V, as

@@ -159,7 +159,7 @@ the drawn array, the model and the CI budget were checked by hand against their 
        at every corner, with the half step centring the residual at tt and ff. At ss the
        residual is still +0.33 to +0.60 mV over three samples, and the item stays pending.
        Most of the untrimmed offset (about -10 mV at tt with the drawn array) comes from the
-       top-plate switch, whose opening lifts the top plate 13.2 mV in the sampler bench at tt,
+       top-plate switch, whose opening lifts the top plate 14.1 mV in the sampler bench at tt,
        against -0.54 mV for the comparator alone. The trim search opens the same switch, so
        it absorbs the rise. A half-width dummy switch would cancel it but doubles the junction
        on the top plate, against the leak limit at ff, so it was not added.

@@ -40,6 +40,9 @@ Benches
 - **The start-up bench stopped at the pd edge at ff, 1.08 V and 95 C** (crossings, 'timestep too
   small' at pd1). pd reached the bias cell's input through 200 ohm with no capacitance on the
   node. The bench now puts a 5 fF wire on each pd node.
+- **The sampler bench loaded the top plate with a MIM in place of the comparator.** It read
+  the top plate's rise at the switch's opening as 13.2 mV at tt, against 14.1 mV with the
+  comparator and its bias cell, which the bench now holds.
 - **A settling measure found no crossing.** A ``{param}`` in a control-block ``meas`` is not
   evaluated. Levels in control blocks are literal values of the corner's parameters.
 

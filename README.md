@@ -43,10 +43,10 @@ transistors and the control logic as its RTL under d_cosim.
 | power-down current | 0.12 uA | at most 2 uA | pd, extracted array |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
-| top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0002 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
+| top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
 | TG off to dac_ok, dac_ok to TG on | 0.63 ns, 1.42 ns | 0.2 ns (project rows) | sampler, extracted array |
 | TG off to b9 reference on, reference off to TG on | 1.42 ns, 0.84 ns | 0.2 ns (project rows) | sampler, extracted array |
-| top plate's rise as the top-plate switch opens | 13.2 mV | printed | sampler, extracted array |
+| top plate's rise as the top-plate switch opens | 14.1 mV | printed | sampler, extracted array |
 | MSB step error 31 ns after dac_ok rises | 0.018 LSB | 0.25 LSB (project row) | cdac, extracted array |
 
 CI runs every row at tt, ss (1.08 V, -40 C) and ff (1.32 V, 95 C), and its log holds those
@@ -54,7 +54,7 @@ figures. Rows still open at any corner are listed in signoff/pending with their 
 figures. doc/crossings.rst records the block benches at the crossings of the corners.
 
 The untrimmed offset of about -10 mV at tt comes mostly from the top-plate switch. The
-comparator alone gives -0.54 mV at code 32, while the top plate rises 13.2 mV as the switch
+comparator alone gives -0.54 mV at code 32, while the top plate rises 14.1 mV as the switch
 opens in the sampler bench, whose load and timing differ from the offset bench's. The trim
 search opens the same switch, so it removes that rise with the comparator's own offset. At tt
 and ff the half step centres the residual. At ss the residual is +0.33 to +0.60 mV over three
