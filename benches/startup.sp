@@ -1,12 +1,13 @@
 bias start-up from power-down release and from a supply ramp
 .option num_threads=1
+* At reltol=1e-4 the pd edge stalled the time step at pdb in some ff mismatch samples.
+.option reltol=1e-5
 
 * SUPPLIES
 * case 1 wakes from pd at 1 us on a steady supply, case 2 ramps its own supply with pd low
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 pwl(0 0 0.5u 0 1.5u {vdd})
-* pd comes through 200 ohm and a 5 fF wire. Without the wire the pd edge stalled the time step
-* at ff, 1.08 V, 95 C.
+* pd comes through 200 ohm and a 5 fF wire
 vpd1 pd1_src 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
 rpd1 pd1_src pd1 200
 cpd1 pd1 0 5f

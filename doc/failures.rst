@@ -37,9 +37,12 @@ Benches
   the late comparisons into the range that the comparator bench already found decided by solver
   error at reltol = 1e-4. The offset bench now runs at reltol = 1e-5, as the comparator bench
   does, and makes ten comparisons a window rather than up to twenty.
-- **The start-up bench stopped at the pd edge at ff, 1.08 V and 95 C** (crossings, 'timestep too
-  small' at pd1). pd reached the bias cell's input through 200 ohm with no capacitance on the
-  node. The bench now puts a 5 fF wire on each pd node.
+- **The start-up bench stopped at the pd edge with 'timestep too small'**, first at ff, 1.08 V
+  and 95 C (crossings), then in one of ten ff mismatch samples of a CI run after a 5 fF wire
+  had been put on pd. A 20 fF wire or a 1 ns edge only moved the failure to other samples. The
+  bench now runs at reltol = 1e-5, as the offset and comparator benches do, and all 30 samples,
+  the three corners and the four crossings then ran (decks of that CI run, rerun outside
+  signoff).
 - **The sampler bench loaded the top plate with a MIM in place of the comparator.** It read
   the top plate's rise at the switch's opening as 13.2 mV at tt, against 14.1 mV with the
   comparator and its bias cell, which the bench now holds.
