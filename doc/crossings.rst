@@ -38,10 +38,10 @@ extracted netlist and the other blocks' schematics.
 Results
 -------
 
-Every row that the four benches hold was met at every crossing. The start-up bench first
-stopped at ff_low_hot with 'timestep too small' on its pd node (see the design failures). The
-bench now puts a 5 fF wire on pd, and that crossing was run again on its own with
-``signoff sim`` on the same configuration. Its figures below come from that second run.
+Every row that the four benches hold was met at every crossing. The figures below come from
+the run of ``make crossings`` with the benches as committed. An earlier run stopped the start-up
+bench at ff_low_hot with 'timestep too small' on its pd node (see the design failures), and
+the start-up bench now runs at reltol = 1e-5.
 
 .. list-table::
    :header-rows: 1
@@ -100,11 +100,11 @@ bench now puts a 5 fF wire on pd, and that crossing was run again on its own wit
      - 2.24, 0.76
      - 1.07, 0.92
      - 0.2
-   * - top-plate switch pedestal (mV, printed only)
-     - 11.6
+   * - top plate's rise as the top-plate switch opens (mV, printed only)
+     - 11.5
      - 17.8
-     - 8.0
-     - 17.4
+     - 8.2
+     - 17.5
      -
    * - trim steps 31 to 32, 32 to 33, 0 to 1 (mV)
      - 0.99, 1.01, 1.08

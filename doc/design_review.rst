@@ -156,8 +156,9 @@ the drawn array, the model and the CI budget were checked by hand against their 
        half an LSB at ss and 95 C and gave 0.76 LSB of INL at tt.
      - high
      - Complementary trim banks of half units, so that every step lies between 0.6 and 1.4 mV
-       at every corner, with the half step centring the residual at tt and ff. At ss the
-       residual is still +0.33 to +0.60 mV over three samples, and the item stays pending.
+       at every corner. The half step centres the residual at ff only. Over ten samples it
+       lies from -0.02 to +0.76 mV at tt and from +0.15 to +0.66 mV at ss, and the item stays
+       pending.
        Most of the untrimmed offset (about -10 mV at tt with the drawn array) comes from the
        top-plate switch, whose opening lifts the top plate 14.1 mV in the sampler bench at tt,
        against -0.54 mV for the comparator alone. The trim search opens the same switch, so
