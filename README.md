@@ -39,8 +39,9 @@ transistors and the control logic as its RTL under d_cosim.
 | comparator decision time at 0.25 mV | 6.2 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 117 uV rms | 200 uV (project row) | comparator, schematic |
 | bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
+| bias ready, 10 mismatch samples, tt, ss, ff | 0.48 to 0.81, 1.00 to 1.19, 0.26 to 0.67 us | at most 1.5 us (project row) | startup, schematic, CI run |
 | bias current error when ready rises | 0.002 %, 0.002 % | at most 5 % | startup, schematic |
-| power-down current | 0.12 uA | at most 2 uA | pd, extracted array |
+| power-down current | 0.12 uA (1.18 uA at ff, 1.32 V, 95 C, CI run) | at most 2 uA | pd, extracted array |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
 | top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
@@ -69,7 +70,7 @@ at tt, ss and ff with 1 ns as with 0.1 ns, and power within 0.2%. About 70% of i
 fall in the few ns after each clock edge, where the comparator regenerates, the logic's outputs
 switch and the array settles, and 85% of its time goes into loading the matrix. One macro run
 at tt took 10 minutes of wall time while other simulations shared the machine.
-A full CI run on a clean clone took 56 minutes on 8 cores, above the 30-minute aim, and most
+A full CI run on a clean clone took 53 minutes on 8 cores, above the 30-minute aim, and most
 of it went into the 30 offset samples on the extracted array (signoff/pending).
 
 ## Layout
