@@ -39,9 +39,12 @@ Results
 -------
 
 Every row that the four benches hold was met at every crossing. The figures below come from
-the run of ``make crossings`` with the benches as committed. An earlier run stopped the start-up
-bench at ff_low_hot with 'timestep too small' on its pd node (see the design failures), and
-the start-up bench now runs at reltol = 1e-5.
+the run of ``make crossings`` with the benches as committed, except the comparator's three
+rows, which come from its bench rerun alone at the four crossings after its trim switches
+became one multi-finger device a bit (same script, ``run_one`` of scripts/crossings.py); the
+other benches were not rerun after that change. An earlier run stopped the start-up bench at
+ff_low_hot with 'timestep too small' on its pd node (see the design failures), and the
+start-up bench now runs at reltol = 1e-5.
 
 .. list-table::
    :header-rows: 1
@@ -107,10 +110,10 @@ the start-up bench now runs at reltol = 1e-5.
      - 17.5
      -
    * - trim steps 31 to 32, 32 to 33, 0 to 1 (mV)
-     - 0.99, 1.01, 1.08
-     - 1.12, 1.12, 1.18
-     - 0.65, 0.63, 0.71
-     - 1.22, 1.22, 1.26
+     - 1.03, 1.01, 1.08
+     - 1.16, 1.12, 1.18
+     - 0.67, 0.65, 0.69
+     - 1.26, 1.22, 1.26
      - 0.6 to 1.4
    * - comparator decision at 0.25 mV (ns)
      - 9.3
@@ -131,6 +134,6 @@ the start-up bench now runs at reltol = 1e-5.
      - 0.016
      - 0.25
 
-The trim step at ss_bcs (0.63 mV) has the same small margin to its lower limit as at the ss
+The trim step at ss_bcs (0.65 mV) has the same small margin to its lower limit as at the ss
 corner. The pedestal is largest at the fast crossings, where the trim range (code 0 at -37 mV at
 ff_low_hot and -40 mV at ff_wcs, comparator bench) still covers it several times over.

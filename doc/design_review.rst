@@ -179,7 +179,9 @@ the drawn array, the model and the CI budget were checked by hand against their 
      - high
      - tstep chosen per deck with the macro's codes, trim code and wake time unchanged at tt, ss
        and ff; shorter offset windows; the trim fault aimed at a comparator row; the two
-       configurations run side by side.
+       configurations run side by side. Model loading sets the rest of the time, so each trim
+       bit's unit switches became one multi-finger transistor (510 transistors to 396, an offset
+       sample 9.8 to 8.0 minutes at tt).
      - wall time printed by .ci/run; ci_time on the pending list until it is within 30 minutes
    * - 19
      - Side dummies with their top plates on vss take away the fringe that every inner column's

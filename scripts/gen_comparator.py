@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Types out spice/comparator.sp: the StrongARM, its latch and the trim banks."""
 def f(x): return ("%.4g" % x)
-def mos(name, d, g, s, b, kind, w, l, ng=1, why=""):
-    ad = w*0.29; p = 2*(w+0.29)
+def mos(name, d, g, s, b, kind, w, l, ng=1, why="", units=1):
+    # units > 1: that many unit devices as fingers, each with its own diffusions
+    ad = w*0.29; p = 2*(w/units+0.29)*units
     t = "sg13_lv_nmos" if kind=="n" else "sg13_lv_pmos"
     line = f"{name} {d} {g} {s} {b} {t} w={f(w)}u l={f(l)}u"
     if ng>1: line += f" ng={ng}"
@@ -97,8 +98,9 @@ def bank(node, prefix, gates):
         for k in range(2**b):
             a(f"x{prefix}c{b}_{k} {node} {prefix}bot{b} cap_cmim {U}")
             a(f"x{prefix}p{b}_{k} {prefix}bot{b} vss cap_cmim {U}")
-            a(mos(f"x{prefix}sw{b}_{k}", f"{prefix}bot{b}", gates[b], "vss", "vss", "n", SWITCH_W, SWITCH_L,
-                  why="unit switch"))
+        # one device of 2^b unit fingers: its mismatch draw scales with its area as 2^b unit draws do
+        a(mos(f"x{prefix}sw{b}", f"{prefix}bot{b}", gates[b], "vss", "vss", "n", SWITCH_W * 2**b, SWITCH_L,
+              ng=2**b, units=2**b, why="unit switch" if b == 0 else f"{2**b} unit switches as fingers"))
 bank("xb", "tb", [f"t{i}i" for i in range(6)])
 a("")
 bank("xa", "ta", [f"t{i}n" for i in range(6)])

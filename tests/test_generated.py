@@ -45,13 +45,18 @@ class GeneratedNetlists(unittest.TestCase):
             for bank, node, gate in (("tb", "xb", f"t{bit}i"), ("ta", "xa", f"t{bit}n")):
                 upper = re.findall(rf"(?m)^x{bank}c{bit}_\d+ (\S+) {bank}bot{bit} cap_cmim w=1\.14u l=1\.14u$", text)
                 lower = re.findall(rf"(?m)^x{bank}p{bit}_\d+ {bank}bot{bit} (\S+) cap_cmim w=1\.14u l=1\.14u$", text)
-                switches = re.findall(rf"(?m)^x{bank}sw{bit}_\d+ {bank}bot{bit} (\S+) vss vss sg13_lv_nmos ", text)
+                # one switch a bit, of 2^b unit fingers 0.15 um wide
+                switches = re.findall(rf"(?m)^x{bank}sw{bit} {bank}bot{bit} (\S+) vss vss sg13_lv_nmos "
+                                      rf"w=(\S+)u l=0\.13u(?: ng=(\d+))? ", text)
                 self.assertEqual(len(upper), 2 ** bit)
                 self.assertEqual(len(lower), 2 ** bit)
-                self.assertEqual(len(switches), 2 ** bit)
+                self.assertEqual(len(switches), 1)
                 self.assertEqual(set(upper), {node})
                 self.assertEqual(set(lower), {"vss"})
-                self.assertEqual(set(switches), {gate})
+                switch_gate, width, fingers = switches[0]
+                self.assertEqual(switch_gate, gate)
+                self.assertEqual(int(fingers or 1), 2 ** bit)
+                self.assertAlmostEqual(float(width), 0.15 * 2 ** bit)
 
 
     def test_half_step_and_balance_units(self):

@@ -35,7 +35,7 @@ transistors and the control logic as its RTL under d_cosim.
 | trim code found at wake-up | 41 | | macro, extracted array |
 | comparator offset after trim, 10 mismatch samples | -0.02 to 0.76 mV | within 2 mV | offset, extracted array, CI run |
 | comparator offset at code 32, 10 mismatch samples | -12.8 to -8.3 mV | reported | offset, extracted array, CI run |
-| trim steps 31 to 32, 32 to 33, 0 to 1 | 1.04, 1.03, 1.06 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
+| trim steps 31 to 32, 32 to 33, 0 to 1 | 1.06, 1.03, 1.06 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
 | comparator decision time at 0.25 mV | 6.2 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 117 uV rms | 200 uV (project row) | comparator, schematic |
 | bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
@@ -72,6 +72,19 @@ switch and the array settles, and 85% of its time goes into loading the matrix. 
 at tt took 10 minutes of wall time while other simulations shared the machine.
 A full CI run on a clean clone took 53 minutes on 8 cores, above the 30-minute aim, and most
 of it went into the 30 offset samples on the extracted array (signoff/pending).
+
+The offset bench runs at reltol = 1e-5 (doc/failures.rst) and spends about 85% of its time
+loading the transistor models, about 5.6 us for each transistor at each iteration. Each trim
+bit's unit switches are therefore one transistor of 2^b unit fingers, which draws its mismatch
+from the same area, and the netlist holds 396 transistors in place of 510. One offset sample
+at tt (sample 1, four runs on the machine) then took 8.0 minutes in place of 9.8, and one
+macro run at tt 7.6 minutes, with the same six codes, trim code 41, wake time 2.25 us and
+30.6 uW. Trials on the same offset sample gave no further gain worth its cost: reltol = 1e-4
+takes 5.7 minutes but once stalled at a balanced latch and decides comparisons near the
+threshold by solver error; KLU gained 2%, tstep 2 ns 5%, slower bench and logic bridge edges
+and trtol = 20 nothing. Of that sample's 45,168 accepted time points, 44% fall within 5 ns
+after a rising clock edge and 41% within 10 ns after a falling one, where the comparator
+decides.
 
 ## Layout
 
