@@ -16,7 +16,11 @@ HurryWake comparator offset after the control logic's trim search
 .param t_release=0.2u t_a=2.5u t_b=3.6u t_c=4.7u t_end=5.8u settle=100n
 
 * SUPPLY, REFERENCES AND CLOCK
-vsupply vdd 0 {vdd}
+* The run starts from zero (uic) with the supply ramping in 20 ns and pd high. The whole deck's
+* operating point needed gmin stepping in every sample and failed outright in one ss sample,
+* whose node voltages all went to NaN. Every block reaches its power-down state long before the
+* release: tt sample 1 gave the same trim code, ready time and offsets within 3 uV either way.
+vsupply vdd 0 pwl(0 0 20n {vdd})
 vref_source vref_src 0 {vref}
 rref vref_src vref 10
 cref vref 0 100p
@@ -108,7 +112,7 @@ abench_out [gate_d comp_q] [gate decided_high] bench_output
 
 .ic v(count_a)=0 v(count_b)=0 v(count_c)=0 v(move_a)=0 v(move_b)=0 v(move_c)=0
 
-.tran 1n 5.8u
+.tran 1n 5.8u uic
 
 .control
 set num_threads=1

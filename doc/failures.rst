@@ -46,6 +46,17 @@ Benches
 - **The sampler bench loaded the top plate with a MIM in place of the comparator.** It read
   the top plate's rise at the switch's opening as 13.2 mV at tt, against 14.1 mV with the
   comparator and its bias cell, which the bench now holds.
+- **The offset bench's operating point failed outright in one ss mismatch sample** (sample 5,
+  after the trim switches became multi-finger transistors and every draw changed). Every node
+  voltage went to NaN in gmin stepping, and source stepping and the transient operating point
+  failed as well; every other sample needed gmin stepping too. The bench now starts from zero
+  (uic) with the supply ramping in 20 ns while pd is high. That sample then ran, and tt
+  sample 1 gave the same trim code, ready time and offsets within 3 uV as from the operating
+  point (decks of that CI run, rerun outside signoff).
+- **The trim fault's copy stalled the comparator bench at pd** (tt, 47 ns into one of its
+  runs, 'timestep too small'), so the faulty row gave no value rather than a failing one and
+  the fault counted as not caught. pd now has the 5 fF wire of the start-up bench, and the
+  faulty copy then ran and failed trim_step_31_32 at tt.
 - **A settling measure found no crossing.** A ``{param}`` in a control-block ``meas`` is not
   evaluated. Levels in control blocks are literal values of the corner's parameters.
 
