@@ -156,9 +156,9 @@ the drawn array, the model and the CI budget were checked by hand against their 
        half an LSB at ss and 95 C and gave 0.76 LSB of INL at tt.
      - high
      - Complementary trim banks of half units, so that every step lies between 0.6 and 1.4 mV
-       at every corner. The half step centres the residual at ff only. Over ten samples it
-       lies from -0.02 to +0.76 mV at tt and from +0.15 to +0.66 mV at ss, and the item stays
-       pending.
+       at every corner. Over ten samples (CI run of commit dabe12a) the residual lies from
+       -0.39 to +0.60 mV at tt and from -0.46 to +0.71 mV at ff, but nine of ten are positive
+       at ss (-0.10 to +0.39 mV, half step 0.32 mV), and the item stays pending.
        Most of the untrimmed offset (about -10 mV at tt with the drawn array) comes from the
        top-plate switch, whose opening lifts the top plate 14.1 mV in the sampler bench at tt,
        against -0.54 mV for the comparator alone. The trim search opens the same switch, so

@@ -56,7 +56,10 @@ Benches
 - **The trim fault's copy stalled the comparator bench at pd** (tt, 47 ns into one of its
   runs, 'timestep too small'), so the faulty row gave no value rather than a failing one and
   the fault counted as not caught. pd now has the 5 fF wire of the start-up bench, and the
-  faulty copy then ran and failed trim_step_31_32 at tt.
+  faulty copy then ran and failed trim_step_31_32 at tt, but stopped the same way at ss (54 ns,
+  a comparison within 20 uV of the threshold with the half step on, in the half-step search
+  that follows the trim-step searches). As at the offset bench, a comparison that close to
+  the threshold can stall the time step. Not mended: the fault stands in signoff/pending.
 - **A settling measure found no crossing.** A ``{param}`` in a control-block ``meas`` is not
   evaluated. Levels in control blocks are literal values of the corner's parameters.
 

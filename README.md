@@ -33,8 +33,8 @@ transistors and the control logic as its RTL under d_cosim.
 | power from vdd and vref at 1 MS/s | 30.6 uW | at most 100 uW | macro, extracted array |
 | power-down release to first valid code | 2.25 us | at most 5 us (3 us stretch) | macro, extracted array |
 | trim code found at wake-up | 41 | | macro, extracted array |
-| comparator offset after trim, 10 mismatch samples | -0.02 to 0.76 mV | within 2 mV | offset, extracted array, CI run |
-| comparator offset at code 32, 10 mismatch samples | -12.8 to -8.3 mV | reported | offset, extracted array, CI run |
+| comparator offset after trim, 10 mismatch samples | -0.39 to 0.60 mV | within 2 mV | offset, extracted array, CI run |
+| comparator offset at code 32, 10 mismatch samples | -12.7 to -8.1 mV | reported | offset, extracted array, CI run |
 | trim steps 31 to 32, 32 to 33, 0 to 1 | 1.06, 1.03, 1.06 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
 | comparator decision time at 0.25 mV | 6.2 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 117 uV rms | 200 uV (project row) | comparator, schematic |
@@ -57,10 +57,16 @@ figures. doc/crossings.rst records the block benches at the crossings of the cor
 The untrimmed offset of about -10 mV at tt comes mostly from the top-plate switch. The
 comparator alone gives -0.54 mV at code 32, while the top plate rises 14.1 mV as the switch
 opens in the sampler bench, whose load and timing differ from the offset bench's. The trim
-search opens the same switch, so it removes that rise with the comparator's own offset. The
-half step centres the residual at ff only. At tt the trimmed offset lies from -0.02 to +0.76 mV
-against a half step of 0.52 mV, and at ss from +0.15 to +0.66 mV against 0.32 mV, so the
-search sees less offset than the conversions do. The item stands in signoff/pending.
+search opens the same switch, so it removes that rise with the comparator's own offset. In the
+CI run of commit dabe12a the trimmed offset over ten samples lay from -0.39 to +0.60 mV at tt
+(half step 0.52 mV, mean +0.11 mV) and from -0.46 to +0.71 mV at ff (half step 0.65 mV, mean
++0.21 mV), but at ss nine of ten samples were positive, from -0.10 to +0.39 mV against a half
+step of 0.32 mV (mean +0.15 mV). The item stands in signoff/pending.
+
+The planted trim fault (each trim bank on the other integrating node) makes the comparator
+bench print negative trim steps at all three corners, but its run at ss stops with 'timestep
+too small' at a comparison within 20 uV of the threshold, so sign-off does not count it as
+caught. It stands in signoff/pending; the cdac configuration's layout fault is caught by LVS.
 
 ## Run time
 
@@ -70,8 +76,9 @@ at tt, ss and ff with 1 ns as with 0.1 ns, and power within 0.2%. About 70% of i
 fall in the few ns after each clock edge, where the comparator regenerates, the logic's outputs
 switch and the array settles, and 85% of its time goes into loading the matrix. One macro run
 at tt took 10 minutes of wall time while other simulations shared the machine.
-A full CI run on a clean clone took 53 minutes on 8 cores, above the 30-minute aim, and most
-of it went into the 30 offset samples on the extracted array (signoff/pending).
+A full CI run on a clean clone took 37 minutes (2222 s, commit dabe12a) on 8 cores, above the
+30-minute aim, and most of it went into the 30 offset samples on the extracted array
+(signoff/pending). The run before the trim switches became multi-finger took 53 minutes.
 
 The offset bench runs at reltol = 1e-5 (doc/failures.rst) and spends about 85% of its time
 loading the transistor models, about 5.6 us for each transistor at each iteration. Each trim
