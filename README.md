@@ -76,7 +76,7 @@ at tt, ss and ff with 1 ns as with 0.1 ns, and power within 0.2%. About 70% of i
 fall in the few ns after each clock edge, where the comparator regenerates, the logic's outputs
 switch and the array settles, and 85% of its time goes into loading the matrix. One macro run
 at tt took 10 minutes of wall time while other simulations shared the machine.
-A full CI run on a clean clone took 37 minutes (2222 s, commit dabe12a) on 8 cores, above the
+A full CI run on a clean clone took 35 minutes (2115 s, commit 14bac8d) on 8 cores, above the
 30-minute aim, and most of it went into the 30 offset samples on the extracted array
 (signoff/pending). The run before the trim switches became multi-finger took 53 minutes.
 
