@@ -160,8 +160,8 @@ the drawn array, the model and the CI budget were checked by hand against their 
        -0.39 to +0.60 mV at tt and from -0.46 to +0.71 mV at ff, but nine of ten are positive
        at ss (-0.10 to +0.39 mV, half step 0.32 mV), and the item stays pending.
        Most of the untrimmed offset (about -10 mV at tt with the drawn array) comes from the
-       top-plate switch, whose opening lifts the top plate 14.1 mV in the sampler bench at tt,
-       against -0.54 mV for the comparator alone. The trim search opens the same switch, so
+       top-plate switch, whose opening lifts the top plate 14.0 mV in the sampler bench at tt,
+       against -0.52 mV for the comparator alone. The trim search opens the same switch, so
        it absorbs the rise. A half-width dummy switch would cancel it but doubles the junction
        on the top plate, against the leak limit at ff, so it was not added.
      - project rows trim_step_31_32, trim_step_32_33 and trim_step_lsb (comparator bench) at

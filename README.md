@@ -47,7 +47,7 @@ transistors and the control logic as its RTL under d_cosim.
 | top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
 | TG off to dac_ok, dac_ok to TG on | 0.63 ns, 1.42 ns | 0.2 ns (project rows) | sampler, extracted array |
 | TG off to b9 reference on, reference off to TG on | 1.42 ns, 0.84 ns | 0.2 ns (project rows) | sampler, extracted array |
-| top plate's rise as the top-plate switch opens | 14.1 mV | printed | sampler, extracted array |
+| top plate's rise as the top-plate switch opens | 14.0 mV | printed | sampler, extracted array |
 | MSB step error 31 ns after dac_ok rises | 0.018 LSB | 0.25 LSB (project row) | cdac, extracted array |
 
 CI runs every row at tt, ss (1.08 V, -40 C) and ff (1.32 V, 95 C), and its log holds those
@@ -55,7 +55,7 @@ figures. Rows still open at any corner are listed in signoff/pending with their 
 figures. doc/crossings.rst records the block benches at the crossings of the corners.
 
 The untrimmed offset of about -10 mV at tt comes mostly from the top-plate switch. The
-comparator alone gives -0.54 mV at code 32, while the top plate rises 14.1 mV as the switch
+comparator alone gives -0.52 mV at code 32, while the top plate rises 14.0 mV as the switch
 opens in the sampler bench, whose load and timing differ from the offset bench's. The trim
 search opens the same switch, so it removes that rise with the comparator's own offset. In the
 CI run of commit dabe12a the trimmed offset over ten samples lay from -0.39 to +0.60 mV at tt
