@@ -3,7 +3,7 @@ CORNER ?= tt
 VVP := build/rtl/sar_ctrl_cosim.vvp
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 
-.PHONY: all rtl cdac layout weights picture bench test signoff crossings clean kit-rules
+.PHONY: all rtl cdac layout weights picture bench test signoff crossings clean kit-rules plots logic
 
 all: rtl layout
 	signoff sim $(CONFIG) macro --corner tt
@@ -31,6 +31,9 @@ weights: layout
 bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+logic:
+	python3 scripts/logic_bench.py
+
 test: rtl
 	$${PYTHON_EXE:-python3} tests/run.py
 
@@ -41,8 +44,22 @@ signoff: rtl layout
 crossings: rtl layout
 	python3 scripts/crossings.py build/crossings
 
+# the datasheet's plots, from the files of a whole signoff run's model and macro benches
+RUNS ?= build/signoff/hurrywake/spec
+plots:
+	python3 scripts/datasheet_plots.py $(RUNS) --corner tt --out doc
+
 kit-rules: layout
 	$${PYTHON_EXE:-python3} scripts/kit_rules.py build/gds/cdac.gds cdac
+
+# the control logic through the stock OpenROAD flow, outside signoff (signoff's bench is "flow")
+.PHONY: flow logic-netlist
+flow:
+	$${PYTHON_EXE:-python3} scripts/flow.py --out build/flow
+
+# the flow's synthesised logic as the kit's cells, for the pd bench
+logic-netlist:
+	$${PYTHON_EXE:-python3} scripts/logic_netlist.py --out build/logic
 
 clean:
 	rm -rf build

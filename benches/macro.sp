@@ -52,7 +52,11 @@ xdut vdd 0 vref vcm vin clk pd data9 data8 data7 data6 data5 data4 data3 data2 d
 set num_threads=1
 save v(valid) v(ready) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsupply) i(vref_source) v(vin) v(vdd) v(vref_src)
++ v(xdut.top) v(vcm)
 run
+
+* wake-up waveform for the datasheet's plot
+wrdata wake.txt v(ready) v(valid) v(xdut.top) v(vcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * WAKE
 meas tran t_first when v(valid)=0.6 rise=1

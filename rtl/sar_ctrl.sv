@@ -31,7 +31,11 @@ module sar_ctrl (
     logic [1:0] sync;
     logic rst_n;
 
-    assign gated_clk   = clk & ~pd;
+    sar_clock_gate clock_gate (
+        .clk       (clk),
+        .enable    (~pd),
+        .gated_clk (gated_clk)
+    );
     assign async_reset = pd | ~bias_ready;
 
     always_ff @(posedge gated_clk or posedge async_reset) begin
@@ -141,5 +145,31 @@ module sar_ctrl (
             endcase
         end
     end
+
+endmodule
+
+// Latch-based clock gate: the enable passes while clk is low and is held while it is high,
+// so an asynchronous pd never cuts a clock pulse short. Synthesis takes the kit's cell.
+module sar_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 kit_cell (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gated_clk)
+    );
+`else
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk) enable_latched = enable;
+    end
+
+    assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule

@@ -1,0 +1,244 @@
+// Real-number model of the HurryWake analog blocks around the control logic.
+`timescale 1ns / 1ps
+
+module hurrywake_model (
+    input  logic       clk,
+    input  logic       pd,          // asynchronous, active high
+    input  real        vin,
+    output logic [9:0] data,
+    output logic       valid,
+    output logic       ready,
+    output logic [5:0] trim
+);
+
+    localparam int PLATES = 11;     // b0 to b9, then the termination unit bt
+    localparam int TERMINATION = 10;
+
+    // PARAMETERS OF THE CORNER
+    real vref = 1.0;
+    real unit_ff = 11.7;                // one unit to top, at this corner
+    real unit_area_um2 = 7.5076;
+    int  units [PLATES];
+    real wiring_ff [PLATES];            // each plate's coupling to top beyond its units
+    real parasitic_ff = 1000.0;         // the rest of the top plate's capacitance
+    real threshold_mv = 0.0;            // comparator threshold at trim code 32, half-step cap out
+    real trim_step_mv = 1.0;
+    real half_step_mv = 0.5;
+    real noise_mv = 0.0;                // estimate from .noise
+    real trim_pedestal_mv = 0.0;        // top plate opened over grounded bottom plates
+    localparam int POINTS = 16;
+    int  error_points = 0;              // sampled error against vin, a table read at its levels
+    real error_level [POINTS];
+    real pedestal_mv [POINTS];          // error at zero slope
+    real lag_ns [POINTS];               // lag behind the sampling instant
+    real first_extra_mv = 0.0;          // extra error of the first sample after wake-up
+    real first_level = 0.98;            // input of that step
+    real ready_delay_ns = 1000.0;       // bias start-up, not measured by the model bench
+
+    int mismatch_seed = 1;
+    int noise_seed = 1;
+
+    // ARRAY
+    real plate_ff [PLATES];
+    real sum_ff;                        // every bottom plate
+    real total_ff;                      // the top plate's whole capacitance
+
+    // standard normal draws, one sequence for the units and one for the comparator
+    function automatic real mismatch_draw();
+        return $dist_normal(mismatch_seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    function automatic real noise_draw();
+        return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // The kit scales one draw of 1% by 1/sqrt(area in um^2) for each unit.
+    task automatic draw_array(input bit mismatch);
+        real sigma;
+        sigma = 0.01 / $sqrt(unit_area_um2);
+        sum_ff = 0.0;
+        for (int plate = 0; plate < PLATES; plate++) begin
+            plate_ff[plate] = wiring_ff[plate];
+            for (int unit = 0; unit < units[plate]; unit++) begin
+                if (mismatch) plate_ff[plate] += unit_ff * (1.0 + sigma * mismatch_draw());
+                else          plate_ff[plate] += unit_ff;
+            end
+            sum_ff += plate_ff[plate];
+        end
+        total_ff = sum_ff + parasitic_ff;
+    endtask
+
+    // CONFIGURATION
+    initial begin
+        string name;
+        for (int plate = 0; plate < PLATES; plate++) begin
+            units[plate] = plate == TERMINATION ? 1 : 1 << plate;
+            wiring_ff[plate] = 0.0;
+        end
+
+        void'($value$plusargs("vref=%f", vref));
+        void'($value$plusargs("unit_ff=%f", unit_ff));
+        void'($value$plusargs("unit_area_um2=%f", unit_area_um2));
+        void'($value$plusargs("parasitic_ff=%f", parasitic_ff));
+        void'($value$plusargs("threshold_mv=%f", threshold_mv));
+        void'($value$plusargs("trim_step_mv=%f", trim_step_mv));
+        void'($value$plusargs("half_step_mv=%f", half_step_mv));
+        void'($value$plusargs("noise_mv=%f", noise_mv));
+        void'($value$plusargs("trim_pedestal_mv=%f", trim_pedestal_mv));
+        void'($value$plusargs("first_extra_mv=%f", first_extra_mv));
+        void'($value$plusargs("first_level=%f", first_level));
+        void'($value$plusargs("ready_delay_ns=%f", ready_delay_ns));
+        // Icarus reads a plusarg into a plain variable only
+        for (int plate = 0; plate < PLATES; plate++) begin
+            int  count;
+            real value;
+            if (plate == TERMINATION) name = "bt";
+            else                      name = $sformatf("b%0d", plate);
+            if ($value$plusargs({"units_", name, "=%d"}, count)) units[plate] = count;
+            if ($value$plusargs({"wiring_", name, "=%f"}, value)) wiring_ff[plate] = value;
+        end
+        void'($value$plusargs("error_points=%d", error_points));
+        if (error_points > POINTS) $fatal(1, "hurrywake_model: more than %0d error points", POINTS);
+        for (int point = 0; point < error_points; point++) begin
+            real value;
+            if (!$value$plusargs($sformatf("error_level%0d=%%f", point), value))
+                $fatal(1, "hurrywake_model: no error_level%0d", point);
+            error_level[point] = value;
+            if (!$value$plusargs($sformatf("pedestal%0d_mv=%%f", point), value))
+                $fatal(1, "hurrywake_model: no pedestal%0d_mv", point);
+            pedestal_mv[point] = value;
+            if (!$value$plusargs($sformatf("lag%0d_ns=%%f", point), value))
+                $fatal(1, "hurrywake_model: no lag%0d_ns", point);
+            lag_ns[point] = value;
+            if (point > 0 && error_level[point] <= error_level[point - 1])
+                $fatal(1, "hurrywake_model: error levels not rising at %0d", point);
+        end
+        draw_array(1'b0);
+    end
+
+    // BIAS
+    logic bias_ready;
+
+    initial begin
+        bias_ready = 1'b0;
+        forever begin
+            wait (!pd);
+            fork : starting
+                #(ready_delay_ns) bias_ready = 1'b1;
+                @(posedge pd);
+            join_any
+            disable starting;
+            wait (pd);
+            bias_ready = 1'b0;
+        end
+    end
+
+    // CONTROL LOGIC
+    logic       comp;
+    logic       track, topsw, dac_en, comp_en;
+    logic [9:0] dac;
+
+    sar_ctrl control (
+        .clk        (clk),
+        .pd         (pd),
+        .bias_ready (bias_ready),
+        .comp       (comp),
+        .track      (track),
+        .topsw      (topsw),
+        .dac_en     (dac_en),
+        .dac        (dac),
+        .comp_en    (comp_en),
+        .trim       (trim),
+        .data       (data),
+        .valid      (valid),
+        .ready      (ready)
+    );
+
+    // INPUT SLOPE
+    // An input that has not moved for 10 ns counts as DC, so a step long before the sampling
+    // instant is not taken for a slope.
+    real      vin_last, vin_before;
+    realtime  time_last, time_before;
+
+    initial begin
+        vin_last = 0.0;
+        vin_before = 0.0;
+        time_last = -1.0e9;
+        time_before = -2.0e9;
+    end
+
+    always @(vin) begin
+        vin_before  = vin_last;
+        time_before = time_last;
+        vin_last    = vin;
+        time_last   = $realtime;
+    end
+
+    function automatic real slope_v_per_ns();
+        if ($realtime - time_last > 10.0 || time_last - time_before > 10.0) return 0.0;
+        return (vin_last - vin_before) / (time_last - time_before);
+    endfunction
+
+    // SAMPLER
+    // The held charge is written as the input it stands for. The top-plate switch opens the
+    // plate either over tracking TGs (a sample) or over bottom plates held at ground (the trim
+    // search), and tracking is read before the clock edge that opens it.
+    real sample;
+    logic tracking_before_edge;
+    logic first_after_wake;
+
+    always @(posedge clk) tracking_before_edge = track;
+
+    // linear between the table's levels, its end values beyond them
+    function automatic real table_value(input real level, input bit lag);
+        int last, point;
+        real fraction;
+        last = error_points - 1;
+        if (error_points == 0) return 0.0;
+        if (level <= error_level[0]) return lag ? lag_ns[0] : pedestal_mv[0];
+        if (level >= error_level[last]) return lag ? lag_ns[last] : pedestal_mv[last];
+        point = 0;
+        while (level > error_level[point + 1]) point++;
+        fraction = (level - error_level[point]) / (error_level[point + 1] - error_level[point]);
+        if (lag) return lag_ns[point] + fraction * (lag_ns[point + 1] - lag_ns[point]);
+        return pedestal_mv[point] + fraction * (pedestal_mv[point + 1] - pedestal_mv[point]);
+    endfunction
+
+    always @(negedge topsw) begin
+        if (tracking_before_edge) begin
+            real level, error_mv;
+            level = vin;
+            error_mv = table_value(level, 1'b0) - table_value(level, 1'b1) * slope_v_per_ns() * 1000.0;
+            if (first_after_wake) error_mv += first_extra_mv * level / first_level;
+            first_after_wake = 1'b0;
+            sample = level + error_mv / 1000.0;
+        end else begin
+            first_after_wake = 1'b1;
+            sample = -trim_pedestal_mv / 1000.0 * total_ff / sum_ff;
+        end
+    end
+
+    // TOP PLATE
+    // charge conservation over the bottom plates, the termination unit at ground
+    function automatic real top_mv();
+        real dac_ff;
+        if (topsw) return 0.0;
+        dac_ff = 0.0;
+        for (int plate = 0; plate < 10; plate++) if (dac[plate]) dac_ff += plate_ff[plate];
+        return 1000.0 * (vref * dac_ff - sample * sum_ff) / total_ff;
+    endfunction
+
+    // COMPARATOR
+    // evaluates while clk is low; comp = 1 when the top plate is above vcm plus the threshold
+    real threshold_now_mv;
+
+    always @(negedge clk or negedge comp_en) begin
+        if (!comp_en) begin
+            comp <= 1'b0;
+        end else begin
+            threshold_now_mv = threshold_mv + (real'(trim) - 32.0) * trim_step_mv - (ready ? 0.0 : half_step_mv);
+            comp <= top_mv() + noise_mv * noise_draw() > threshold_now_mv;
+        end
+    end
+
+endmodule

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""The agreement bench: the whole macro on transistors and the model at the six DC inputs of one corner."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import macro_figures  # noqa: E402
+import model_bench  # noqa: E402
+
+
+def largest_difference(transistor_pairs, model_pairs):
+    """Largest code difference over the conversions; both lists must hold the same ideal codes."""
+    if len(transistor_pairs) != len(model_pairs) or not transistor_pairs:
+        raise ValueError("the two runs hold different numbers of conversions")
+    for (ideal_transistor, _), (ideal_model, _) in zip(transistor_pairs, model_pairs):
+        if ideal_transistor != ideal_model:
+            raise ValueError(f"ideal codes differ: {ideal_transistor} and {ideal_model}")
+    return max(abs(code_transistor - code_model)
+               for (_, code_transistor), (_, code_model) in zip(transistor_pairs, model_pairs))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        parameters = model_bench.block_parameters(folder)
+        model_bench.print_parameters(parameters)
+
+        # The transistors are silent in transient, so the model's DC run is noiseless too.
+        args = [arg for arg in model_bench.plusargs(parameters) if not arg.startswith("+noise_mv=")]
+        args.append("+noise_mv=0")
+        binary = model_bench.build_model(folder)
+        model_pairs = macro_figures.read_codes(model_bench.run_model(binary, folder, "dc", args))
+
+        log = model_bench.run_ngspice("macro", model_bench.deck_text("benches/macro.sp"), folder)
+        transistor_pairs = macro_figures.read_codes(log)
+        difference = largest_difference(transistor_pairs, model_pairs)
+    except (model_bench.BenchError, ValueError, OSError, KeyError) as error:
+        print(f"agreement_bench: {error}", file=sys.stderr)
+        return 1
+
+    for index, ((_, transistor), (_, model)) in enumerate(zip(transistor_pairs, model_pairs), start=1):
+        print(f"transistor_code_{index} = {transistor}")
+        print(f"model_code_{index} = {model}")
+    print(f"code_diff_lsb = {difference}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

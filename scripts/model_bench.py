@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+"""The model's command bench: block runs at the corner, then the model's DNL draws and tone records."""
+import glob
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import adc_metrics  # noqa: E402
+import cdac_weights  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PLATES = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "b8", "b9", "bt"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+SAMPLE = re.compile(r"^\s*sample\s+(\d+)\s+(\w+)\s*=\s*(\S+)\s*$")
+NGSPICE_FAILURES = ("simulation(s) aborted", "timestep too small", "error:", "fatal error", "cannot recover")
+
+DNL_DRAWS = 1000
+DNL_PERCENTILE = 99.7
+TONE_DRAWS = 20
+TONE_SAMPLES = 1024
+TONE_BIN = 501                  # 489.3 kHz at 1 MS/s, coprime with 1024
+SAMPLER_TONE_HZ = 490e3
+SAMPLER_SINE_SAMPLES = 16
+SAMPLER_FIRST_LEVEL = 0.98
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+def deck_text(source, preamble=""):
+    """A run deck: the source's title, signoff's header and netlist, then the rest of the source."""
+    with open(os.path.join(ROOT, source)) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise BenchError(f"{source} is empty")
+    body = "\n".join(lines[1:]).replace("$ROOT", ROOT)
+    return "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}", preamble, body]) + "\n"
+
+
+def run_ngspice(name, text, folder):
+    """Runs one deck in batch mode and returns its log; any failure raises BenchError."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    lowered = output.lower()
+    for failure in NGSPICE_FAILURES:
+        if failure in lowered:
+            raise BenchError(f"{name}: ngspice reported '{failure}' (see {log})")
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    return output
+
+
+def read_figures(text, names, source):
+    """The named figures that a deck echoed; a missing, repeated or non-finite one raises BenchError."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in found:
+            raise BenchError(f"{source}: {match.group(1)} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{source}: unreadable value in: {line.strip()}")
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: {match.group(1)} is {match.group(2)}")
+        found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{source}: missing {', '.join(missing)}")
+    return found
+
+
+def read_samples(text, count, source):
+    """Every node's voltage at each sample's reading, as samples[index][node]."""
+    samples = {}
+    for line in text.splitlines():
+        match = SAMPLE.match(line)
+        if not match:
+            continue
+        index, node = int(match.group(1)), match.group(2)
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise BenchError(f"{source}: unreadable value in: {line.strip()}")
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: sample {index} {node} is {match.group(3)}")
+        if node in samples.setdefault(index, {}):
+            raise BenchError(f"{source}: sample {index} {node} printed twice")
+        samples[index][node] = value
+    for index in range(count):
+        for node in ["top", "vcm"] + PLATES:
+            if node not in samples.get(index, {}):
+                raise BenchError(f"{source}: missing sample {index} {node}")
+    return [samples[index] for index in range(count)]
+
+
+# ARRAY
+def array_units(netlist_text):
+    """Units of each plate and the unit's width and length in um, from the cdac subcircuit."""
+    plates = cdac_weights.read_array(netlist_text)
+    units = {plate: int(round(plates.get(plate, {"units": 0})["units"])) for plate in PLATES}
+    sizes = set()
+    inside = False
+    lines = []
+    for raw in netlist_text.splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "cdac"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and "cap_cmim" in words and words[1] == "top" and words[2] in PLATES:
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            sizes.add((cdac_weights.number(params["w"]) * 1e6, cdac_weights.number(params["l"]) * 1e6))
+    if len(sizes) != 1:
+        raise BenchError(f"the array's units are not of one size: {sorted(sizes)}")
+    return units, sizes.pop()
+
+
+def capacitances(folder, netlist_text):
+    """Units, unit and plate capacitances at this corner, from the capacitance deck."""
+    units, (width, length) = array_units(netlist_text)
+    preamble = f".param unit_w={width:.4f}u unit_l={length:.4f}u"
+    log = run_ngspice("capacitance", deck_text("model/capacitance.sp", preamble), folder)
+    names = ["unit_ff", "total_ff"] + [f"c_{plate}" for plate in PLATES]
+    figures = read_figures(log, names, "capacitance")
+    plate_ff = {plate: figures[f"c_{plate}"] for plate in PLATES}
+    sum_ff = sum(plate_ff.values())
+    return {
+        "units": units,
+        "unit_area_um2": width * length,
+        "unit_ff": figures["unit_ff"],
+        "plate_ff": plate_ff,
+        "sum_ff": sum_ff,
+        "parasitic_ff": figures["total_ff"] - sum_ff,
+    }
+
+
+# COMPARATOR
+def comparator(folder):
+    """Threshold at code 32, trim step, half step and noise, from the comparator's own bench."""
+    log = run_ngspice("comparator", deck_text("benches/comparator.sp"), folder)
+    figures = read_figures(log, ["offset_mv", "offset_code0_mv", "half_step_mv", "noise_uv_rms"], "comparator")
+    return {
+        "threshold_mv": figures["offset_mv"],
+        "trim_step_mv": (figures["offset_mv"] - figures["offset_code0_mv"]) / 32.0,
+        "half_step_mv": figures["half_step_mv"],
+        "noise_mv": figures["noise_uv_rms"] / 1000.0,
+    }
+
+
+# SAMPLER
+def sampled_inputs(samples, array):
+    """The input each held charge stands for: plates weighted by their capacitance, less the top
+    plate's excursion over the part of the top plate's capacitance that the plates make up."""
+    total_ff = array["sum_ff"] + array["parasitic_ff"]
+    held = []
+    for sample in samples:
+        bottom = sum(array["plate_ff"][plate] * sample[plate] for plate in PLATES) / array["sum_ff"]
+        held.append(bottom - (sample["top"] - sample["vcm"]) * total_ff / array["sum_ff"])
+    return held
+
+
+def sine_references(vref, count):
+    """Source voltage and slope in V/ns at each sine sample's instant, as the sampler deck drives them."""
+    omega = 2.0 * math.pi * SAMPLER_TONE_HZ * 1e-9
+    references = []
+    for index in range(count):
+        phase = 2.0 * math.pi * index / SAMPLER_SINE_SAMPLES
+        references.append((vref / 2.0 + vref / 2.0 * math.sin(phase), vref / 2.0 * omega * math.cos(phase)))
+    return references
+
+
+def error_table(levels, slopes, errors_mv):
+    """Sampled error against vin as rising (level, pedestal mV, lag ns), with error = pedestal -
+    lag * slope. Samples of one level on slopes of both signs give both terms, and a lone sample
+    at zero slope gives its pedestal and takes the lag of the nearest level."""
+    if not (len(levels) == len(slopes) == len(errors_mv)) or not levels:
+        raise BenchError("sampled errors and their references differ in number")
+    groups = {}
+    for level, slope, error in zip(levels, slopes, errors_mv):
+        groups.setdefault(round(level, 9), []).append((slope, error))
+    table = []
+    for level in sorted(groups):
+        points = groups[level]
+        if len(points) == 2 and points[0][0] * points[1][0] < 0:
+            (slope_a, error_a), (slope_b, error_b) = points
+            lag = (error_b - error_a) / (1000.0 * (slope_a - slope_b))
+            table.append([level, error_a + lag * slope_a * 1000.0, lag])
+        elif len(points) == 1 and abs(points[0][0]) < 1e-12:
+            table.append([level, points[0][1], None])
+        else:
+            raise BenchError(f"the samples at {level:.4f} V give no pedestal and lag")
+    known = [(row[0], row[2]) for row in table if row[2] is not None]
+    if not known:
+        raise BenchError("no sample on a slope")
+    for row in table:
+        if row[2] is None:
+            row[2] = min(known, key=lambda item: abs(item[0] - row[0]))[1]
+    return [tuple(row) for row in table]
+
+
+def table_value(table, level, column):
+    """Linear between the table's levels and its end values beyond them, as the model reads it."""
+    if level <= table[0][0]:
+        return table[0][column]
+    for low, high in zip(table, table[1:]):
+        if level <= high[0]:
+            return low[column] + (level - low[0]) / (high[0] - low[0]) * (high[column] - low[column])
+    return table[-1][column]
+
+
+def sampler(folder, array, vref):
+    """Top plate over grounded plates in the trim search, and the sampled error against vin."""
+    count = SAMPLER_SINE_SAMPLES + 1
+    log = run_ngspice("sampler", deck_text("model/sampler.sp"), folder)
+    figures = read_figures(log, ["trim_pedestal_mv"], "sampler")
+    held = sampled_inputs(read_samples(log, count, "sampler"), array)
+    references = sine_references(vref, SAMPLER_SINE_SAMPLES)
+    levels = [level for level, _ in references]
+    slopes = [slope for _, slope in references]
+    errors_mv = [(value - level) * 1000.0 for value, level in zip(held[1:], levels)]
+    table = error_table(levels, slopes, errors_mv)
+    level = SAMPLER_FIRST_LEVEL
+    first_error_mv = (held[0] - level) * 1000.0
+    return {
+        "trim_pedestal_mv": figures["trim_pedestal_mv"],
+        "error_table": table,
+        "first_error_mv": first_error_mv,
+        "first_extra_mv": first_error_mv - table_value(table, level, 1),
+        "first_level": level,
+        "errors_mv": errors_mv,
+    }
+
+
+# MODEL RUNS
+def plusargs(parameters):
+    """The model's plusargs from the block runs."""
+    array, comparator_terms, sampler_terms = parameters["array"], parameters["comparator"], parameters["sampler"]
+    args = [f"+vref={parameters['vref']:.6g}",
+            f"+unit_ff={array['unit_ff']:.6f}",
+            f"+unit_area_um2={array['unit_area_um2']:.6f}",
+            f"+parasitic_ff={array['parasitic_ff']:.6f}"]
+    for plate in PLATES:
+        wiring = array["plate_ff"][plate] - array["units"][plate] * array["unit_ff"]
+        args += [f"+units_{plate}={array['units'][plate]}", f"+wiring_{plate}={wiring:.6f}"]
+    for name in ("threshold_mv", "trim_step_mv", "half_step_mv", "noise_mv"):
+        args.append(f"+{name}={comparator_terms[name]:.6f}")
+    for name in ("trim_pedestal_mv", "first_extra_mv", "first_level"):
+        args.append(f"+{name}={sampler_terms[name]:.6f}")
+    table = sampler_terms["error_table"]
+    args.append(f"+error_points={len(table)}")
+    for point, (level, pedestal, lag) in enumerate(table):
+        args += [f"+error_level{point}={level:.6f}", f"+pedestal{point}_mv={pedestal:.6f}", f"+lag{point}_ns={lag:.6f}"]
+    return args
+
+
+def build_model(folder):
+    sources = [os.path.join(ROOT, "model", "hurrywake_model.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
+    sources += sorted(path for path in glob.glob(os.path.join(ROOT, "rtl", "*.sv")) if not path.endswith("_cosim.sv"))
+    binary = os.path.join(folder, "model.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", binary] + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(binary, folder, mode, args):
+    out = os.path.join(folder, f"model_{mode}.txt")
+    log = os.path.join(folder, f"model_{mode}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["vvp", "-n", binary, f"+mode={mode}", f"+out={out}"] + args,
+                                cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"model run {mode} exited with {result.returncode} (see {log})")
+    with open(out) as handle:
+        return handle.read()
+
+
+def block_parameters(folder):
+    """Every parameter of the model from this corner's block runs."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist_text = handle.read()
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    array = capacitances(folder, netlist_text)
+    return {
+        "vref": vref,
+        "array": array,
+        "comparator": comparator(folder),
+        "sampler": sampler(folder, array, vref),
+    }
+
+
+def print_parameters(parameters):
+    array, comparator_terms, sampler_terms = parameters["array"], parameters["comparator"], parameters["sampler"]
+    print(f"unit_ff = {array['unit_ff']:.4f}")
+    print(f"parasitic_ff = {array['parasitic_ff']:.1f}")
+    lower_ff = sum(value for plate, value in array["plate_ff"].items() if plate != "b9")
+    print(f"msb_excess_ff = {array['plate_ff']['b9'] - lower_ff:.3f}")
+    print(f"threshold_mv = {comparator_terms['threshold_mv']:.3f}")
+    print(f"trim_step_mv = {comparator_terms['trim_step_mv']:.3f}")
+    print(f"noise_uv_rms = {comparator_terms['noise_mv'] * 1000.0:.1f}")
+    print(f"trim_pedestal_mv = {sampler_terms['trim_pedestal_mv']:.3f}")
+    print(f"first_error_mv = {sampler_terms['first_error_mv']:.3f}")
+    pedestals = [pedestal for _, pedestal, _ in sampler_terms["error_table"]]
+    lags = [lag for _, _, lag in sampler_terms["error_table"]]
+    print(f"sampled_pedestal_min_mv = {min(pedestals):.3f}")
+    print(f"sampled_pedestal_max_mv = {max(pedestals):.3f}")
+    print(f"sampled_lag_min_ns = {min(lags):.3f}")
+    print(f"sampled_lag_max_ns = {max(lags):.3f}")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        parameters = block_parameters(folder)
+        print_parameters(parameters)
+        args = plusargs(parameters)
+        binary = build_model(folder)
+
+        draws = adc_metrics.read_draws(run_model(binary, folder, "draws", args + [f"+draws={DNL_DRAWS}"]))
+        if len(draws) != DNL_DRAWS:
+            raise BenchError(f"{len(draws)} draws, not {DNL_DRAWS}")
+        worst = [abs(adc_metrics.worst_dnl(adc_metrics.transition_levels(caps, parameters["vref"]))[0])
+                 for caps in draws]
+
+        tones = adc_metrics.read_tones(run_model(binary, folder, "tone", args + [
+            f"+draws={TONE_DRAWS}", f"+samples={TONE_SAMPLES}", f"+bin={TONE_BIN}"]))
+        if len(tones) != TONE_DRAWS:
+            raise BenchError(f"{len(tones)} tone records, not {TONE_DRAWS}")
+        sndr = [adc_metrics.sndr_db(codes, tone_bin) for tone_bin, codes in tones]
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"dnl_p997_lsb = {adc_metrics.percentile(worst, DNL_PERCENTILE):.4f}")
+    print(f"dnl_worst_lsb = {max(worst):.4f}")
+    print(f"sndr_min_db = {adc_metrics.lowest(sndr):.3f}")
+    print(f"sndr_mean_db = {sum(sndr) / len(sndr):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
