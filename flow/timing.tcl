@@ -1,12 +1,6 @@
 # Sign-off timing of the routed logic at one corner (HW_LIB), with the extracted parasitics.
 # The SDC carries the 5% derate.
-foreach lib $::env(HW_LIB) {
-  read_liberty $lib
-}
-read_db $::env(HW_ODB)
-read_spef $::env(HW_SPEF)
-set ::clock_tree_built 1
-source $::env(HURRYWAKE_SDC)
+source [file join [file dirname [info script]] read_design.tcl]
 puts "corner $::env(HW_CORNER)"
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
