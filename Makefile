@@ -46,8 +46,9 @@ crossings: rtl layout
 
 # the datasheet's plots, from the files of a whole signoff run's model and macro benches
 RUNS ?= build/signoff/hurrywake/spec
+SOURCE ?= a signoff run
 plots:
-	python3 scripts/datasheet_plots.py $(RUNS) --corner tt --out doc
+	python3 scripts/datasheet_plots.py $(RUNS) --corner tt --out doc --source "$(SOURCE)"
 
 kit-rules: layout
 	$${PYTHON_EXE:-python3} scripts/kit_rules.py build/gds/cdac.gds cdac

@@ -43,7 +43,7 @@ First review
      - high
      - One gate stops the clock at the logic's input while pd is high; the synchroniser sits
        behind it.
-     - pd bench with the clock running; the logic's share stays on the pending list
+     - pd bench with the clock running and the synthesised logic as the kit's cells (pd_current pending at 4.5 uA at ff)
        (pd_logic_leakage) until the synthesised cells are simulated
    * - 5
      - The TG time constant varies with vin, worst near 0.5 V at ss, and 21 ns of it gives HD3 near
@@ -51,7 +51,7 @@ First review
      - high
      - Spread of the track time constant at most 0.5 ns; the model takes the time constant
        against vin from a sampler run.
-     - sampler bench (tau_spread_ns); sndr_model (pending, model)
+     - sampler bench (tau_spread_ns); sndr_model, whose sampled error comes from a 490 kHz sine
    * - 6
      - pd entered from a 1.0 V track left the top plate near -0.49 V, and a switch closed only for
        the trim cycles left the search 16 steps or more off.
@@ -62,7 +62,7 @@ First review
      - With vdd ramping and pd low nothing reset the logic, which could convert with trim 000000.
      - high
      - The logic is held in reset while pd is high or the bias cell's ready is low.
-     - startup bench ramps vdd with pd low; reset test (pending, reset_test)
+     - startup bench ramps vdd with pd low; logic_reset (Icarus reset test)
    * - 8
      - A 98% input leaves the top plate near 0 V at the MSB decision, and a switch sized for ss
        leaks about 0.2 uA at ff, 95 C, about 1.2 LSB at that code.
@@ -86,14 +86,14 @@ First review
        not cover its injection.
      - low
      - The search opens the top-plate switch once before its comparisons, as at sampling.
-     - macro offset_lsb; sndr_model (pending, model)
+     - macro offset_lsb; sndr_model
    * - 12
      - A 1% gain error put on the top-plate parasitic would make the model miss agreement by
        about 10 LSB at 98%.
      - low
      - With bottom-plate sampling the parasitic only scales the comparator's input. The model
        will compute the top plate by charge conservation.
-     - model_agreement (pending, model)
+     - model_agreement
 
 Second review
 -------------
@@ -116,7 +116,7 @@ Second review
        macro bench wakes at 98%. The sampler bench's first track lifts the bottom plates from 0
        to 0.98 V.
      - project rows topsw_tau, topsw_leak, first_track_top and first_track_error (sampler bench);
-       function rows (macro bench, waking at 98%); model sampler transients (pending, model)
+       function rows (macro bench, waking at 98%); the model bench's sampler deck (full-scale step after wake-up, 490 kHz sine)
    * - 14
      - Evenly spaced DC inputs stay 96 mV from mid-scale, so a DAC that settles late at the MSB
        decision passes every row.
@@ -124,7 +124,7 @@ Second review
      - The macro bench converts the centres of codes 21, 254, 510, 513, 769 and 1002, so a wrong
        early decision costs at least 2 LSB.
      - function and dc_linearity rows (macro bench); project row msb_settling (array bench);
-       agreement at these inputs (pending, model)
+       the agreement bench at these inputs
    * - 15
      - One track signal cannot keep the TGs off while the top-plate switch is closed, so a trim
        pulsing track put vin on the bottom plates and ran the search to its limit.
@@ -190,13 +190,13 @@ the drawn array, the model and the CI budget were checked by hand against their 
      - high
      - The side dummy columns' top plates go to top (about 0.75 pF more on the top plate).
      - extracted weights and MSB-to-top coupling printed by ``make weights`` in CI; dnl_model on
-       the extracted array (pending, model)
+       the extracted array
    * - 20
      - A fault planted in the array netlist alone cannot reach the extracted array, which every
        bench then simulates.
      - high
      - The schematic generator and the drawing script read one placement table.
-     - test of the generated netlists; fault_array_unit (pending, model)
+     - test of the generated netlists; planted fault missing_msb_unit, caught by dnl_model
    * - 21
      - The CI budget counted 3 CPU minutes for the trim fault and ran the analog configuration
        after the models one, about 32 minutes in series.
@@ -221,3 +221,62 @@ the drawn array, the model and the CI budget were checked by hand against their 
      - low
      - Every bench feeds them through 200 ohm with 0.5 ns edges.
      - every bench
+
+Findings from the model, the logic's benches and the flow
+---------------------------------------------------------
+
+These came from the runs that built the model, the logic's benches and the flow, each named in
+the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The plan gave the logic and its clock gate 0.5 uA in power-down. The synthesised logic,
+       simulated as the kit's cells at ff, 1.32 V and 95 C, leaks 3.3 uA, so the pd bench reads
+       4.5 uA against 2 uA.
+     - high
+     - None yet. The logic's supply must be switched off while pd is high, with its outputs
+       held at their power-down values.
+     - pd bench with the logic's cells; pd_current pending
+   * - 26
+     - A plain AND gate on the clock can cut a clock pulse short when the asynchronous pd
+       changes while clk is high.
+     - medium
+     - The clock gate is the kit's latch-based sg13g2_lgcp_1, whose enable passes only while
+       clk is low.
+     - flow bench (the cell is the first the clock meets); logic bench, pd in a conversion
+   * - 27
+     - The model leaves out the comparator's kickback on the floating top plate, so its trim
+       residual can differ from the transistors' by up to one step, and it reads 0 to 1 LSB
+       above them at the six DC inputs.
+     - low
+     - None. The agreement row holds at 1 LSB at tt and ff.
+     - model_agreement
+   * - 28
+     - A sampler term fitted as a quadratic pedestal and lag missed single samples by 0.57 mV
+       at ss.
+     - low
+     - The model reads a table of the pedestal and the lag at the nine levels of a sine sampled
+       at sixteen phases.
+     - unit tests of the table; sndr_model and model_agreement
+   * - 29
+     - In simulation the logic's reset acts on an edge, so outputs stay unknown while pd is high
+       from time zero. In silicon the reset is a level.
+     - low
+     - None in the logic. The reset test raises pd from an unknown value, and the model's
+       driver waits for ready.
+     - logic_reset
+   * - 30
+     - The routed logic draws 72 uW at 16 MHz, most of it clock power of its 51 flip-flops,
+       against the plan's 5 uW for the clock gate and buffers.
+     - low
+     - None. Logic power is reported apart from the macro's power row, as the specification
+       asks.
+     - logic_power (reported)

@@ -152,3 +152,40 @@ Array layout
 - **The first array schematic held only the active units**, so it could not match a drawing with
   a dummy ring. The schematic generator and the drawing script now read one placement table,
   and the generator types every dummy unit too.
+
+Model
+-----
+
+- **The mismatch draws of the model spread only 0.87 times the kit's sigma.** Each draw started
+  $dist_normal from its own seed, 1000 plus the draw's index, and the first values drawn from
+  neighbouring seeds are correlated. The unit test of the spread over 1000 draws caught it. The
+  draws now come from one stream of a fixed seed.
+- **A quadratic fit of the sampled error left 0.57 mV at ss.** The model first took the error
+  as a quadratic pedestal less a quadratic lag times the slope, fitted over the sixteen sine
+  samples, and missed some samples by more than half an LSB. The sampler deck samples the sine
+  at sixteen phases, so every level but the two ends is seen on a rising and a falling slope,
+  and the model now reads a table of the pedestal and the lag at those nine levels.
+- **The capacitance deck read zero for every plate.** `alter @vb0[acmag]` set nothing in the
+  ac analysis; `alter vb0 acmag = 1` does.
+
+Logic and flow
+--------------
+
+- **slang would not elaborate the clock gate**, whose kit cell was instanced under the name
+  `cell`, a SystemVerilog keyword. Icarus never saw that branch, which is for synthesis only.
+  The instance is now `kit_cell`.
+- **Icarus cannot read the kit's Verilog cell models** (an ifnone with an edge-sensitive path).
+  The flow bench simulates a copy without the timing blocks, with 50 ps on each state element
+  so that the zero-delay clock tree cannot race the data.
+- **Only 36 of 1005 pins had activity in the first power run.** Icarus leaves celldefine cells
+  out of its VCD. The copy drops that marker, and the bench fails if a pin lacks activity.
+- **The kit's LVS reported a mismatch although every pair matched.** In its flat mode the
+  cells' pin labels merge into the top cell's net names, and the deck's port check then fails.
+  The flow bench runs it in deep mode and checks that the log's verdict and the count of
+  unmatched entries agree.
+- **The kit's DRC ran its extra rules on 8 threads despite one being asked for.** The thread
+  count of those rules comes from the density option, now set to one as well.
+- **The synthesised logic leaks 3.3 uA at ff in power-down**, against the 0.5 uA that the plan
+  gave the logic and the clock gate, so the pd bench reads 4.5 uA against its 2 uA. About 3.0 uA
+  is the static leakage of its 241 cells at 95 C and 0.35 uA the running clock at the clock
+  gate. Not mended yet: the logic's supply must be switched off in power-down.

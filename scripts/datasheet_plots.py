@@ -20,7 +20,7 @@ def footnote(figure, text):
     figure.text(0.99, 0.01, text, ha="right", va="bottom", fontsize=7, color="0.4")
 
 
-def linearity(runs, corner, out):
+def linearity(runs, corner, out, source):
     """DNL and INL of the draw that sets the 99.7th percentile."""
     with open(os.path.join(runs, "model", corner, "model_draws.txt")) as handle:
         draws = adc_metrics.read_draws(handle.read())
@@ -39,13 +39,13 @@ def linearity(runs, corner, out):
                   f"worst DNL {target:.2f} LSB (99.7th percentile)", fontsize=9)
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
-    footnote(figure, f"scripts/datasheet_plots.py from model bench files in {runs}")
+    footnote(figure, f"scripts/datasheet_plots.py, model bench files of {source}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
 
 
-def spectrum(runs, corner, out):
+def spectrum(runs, corner, out, source):
     """Output spectrum of the draw with the lowest SNDR."""
     with open(os.path.join(runs, "model", corner, "model_tone.txt")) as handle:
         tones = adc_metrics.read_tones(handle.read())
@@ -63,13 +63,13 @@ def spectrum(runs, corner, out):
     axis.grid(True, linewidth=0.3)
     axis.set_title(f"Model at {corner}, {len(codes)} samples, tone at {tone_bin * 1000.0 / len(codes):.1f} kHz, "
                    f"draw {index} of {len(tones)}: SNDR {sndr[index]:.1f} dB", fontsize=9)
-    footnote(figure, f"scripts/datasheet_plots.py from model bench files in {runs}")
+    footnote(figure, f"scripts/datasheet_plots.py, model bench files of {source}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
 
 
-def wake(runs, corner, out):
+def wake(runs, corner, out, source):
     """Wake-up and trim search of the whole macro on transistors."""
     path = os.path.join(runs, "macro", corner, "wake.txt")
     data = numpy.loadtxt(path)
@@ -97,7 +97,7 @@ def wake(runs, corner, out):
         axis.set_xlim(0, 4)
     upper.set_title(f"Whole macro on transistors at {corner}, extracted array: wake-up, trim search, "
                     "first conversions", fontsize=9)
-    footnote(figure, f"scripts/datasheet_plots.py from the macro bench's wake.txt in {runs}")
+    footnote(figure, f"scripts/datasheet_plots.py, macro bench waveform of {source}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
@@ -108,11 +108,12 @@ def main():
     parser.add_argument("runs", help="a signoff run's spec folder, e.g. build/signoff/hurrywake/spec")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--source", default="a signoff run", help="the run named in each plot's footnote")
     args = parser.parse_args()
     try:
-        linearity(args.runs, args.corner, os.path.join(args.out, "model_linearity.png"))
-        spectrum(args.runs, args.corner, os.path.join(args.out, "model_spectrum.png"))
-        wake(args.runs, args.corner, os.path.join(args.out, "macro_wake.png"))
+        linearity(args.runs, args.corner, os.path.join(args.out, "model_linearity.png"), args.source)
+        spectrum(args.runs, args.corner, os.path.join(args.out, "model_spectrum.png"), args.source)
+        wake(args.runs, args.corner, os.path.join(args.out, "macro_wake.png"), args.source)
     except (OSError, ValueError, IndexError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ matching so that 3 sigma of the mid-code DNL is 0.35 LSB with kc = 1 %um.
  vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ──┐
  vcm ──[ top-plate switch ]─────────────────────────────────────────────────────────────────┤
             dac_ok ─────────────────────────> predrivers                                      v
- clk ─[pd gate]─> [ sar_ctrl ] ── track, topsw, dac_en, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
+ clk ─[clock gate]─> [ sar_ctrl ] ── track, topsw, dac_en, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
                       ^  ^                                                                 │    ^ vbp
                       │  └── comp ─────────────────────────────────────────────────────────┘    │
                       └───── ready ────────── [ bias: beta multiplier, start-up, pd clamps ] ────┘
@@ -20,10 +20,11 @@ matching so that 3 sigma of the mid-code DNL is 0.35 LSB with kc = 1 %um.
 ## Results
 
 Figures from `signoff sim signoff/hurrywake.toml BENCH --corner tt` (and `signoff/cdac.toml` for
-the cdac bench). The array is drawn, and every bench that holds it (macro, pd, sampler, offset
-and cdac) simulates its extracted netlist with the other blocks' schematics. The comparator and
-startup benches have no array. The whole-macro run is ngspice with every analog block as
-transistors and the control logic as its RTL under d_cosim.
+the cdac bench), except where a row names the CI run. doc/datasheet.md gives every figure over
+the three corners from one CI run. The array is drawn, and every bench that holds it (macro,
+pd, sampler, offset, cdac, model and agreement) simulates its extracted netlist with the other
+blocks' schematics. The comparator and startup benches have no array. The whole-macro run is
+ngspice with every analog block as transistors and the control logic as its RTL under d_cosim.
 
 | figure | tt | limit | run |
 |---|---|---|---|
@@ -33,15 +34,15 @@ transistors and the control logic as its RTL under d_cosim.
 | power from vdd and vref at 1 MS/s | 30.6 uW | at most 100 uW | macro, extracted array |
 | power-down release to first valid code | 2.25 us | at most 5 us (3 us stretch) | macro, extracted array |
 | trim code found at wake-up | 41 | | macro, extracted array |
-| comparator offset after trim, 10 mismatch samples | -0.39 to 0.60 mV | within 2 mV | offset, extracted array, CI run |
-| comparator offset at code 32, 10 mismatch samples | -12.7 to -8.1 mV | reported | offset, extracted array, CI run |
+| comparator offset after trim, 10 mismatch samples | -0.39 to 0.60 mV | within 2 mV | offset, extracted array, CI run of commit b78a18f |
+| comparator offset at code 32, 10 mismatch samples | -12.7 to -8.1 mV | reported | offset, extracted array, CI run of commit b78a18f |
 | trim steps 31 to 32, 32 to 33, 0 to 1 | 1.06, 1.03, 1.06 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
 | comparator decision time at 0.25 mV | 6.2 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 117 uV rms | 200 uV (project row) | comparator, schematic |
 | bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
-| bias ready, 10 mismatch samples, tt, ss, ff | 0.48 to 0.81, 1.00 to 1.19, 0.26 to 0.67 us | at most 1.5 us (project row) | startup, schematic, CI run |
+| bias ready, 10 mismatch samples, tt, ss, ff | 0.48 to 0.81, 1.00 to 1.19, 0.26 to 0.67 us | at most 1.5 us (project row) | startup, schematic, CI run of commit b78a18f |
 | bias current error when ready rises | 0.002 %, 0.002 % | at most 5 % | startup, schematic |
-| power-down current | 0.12 uA (1.18 uA at ff, 1.32 V, 95 C, CI run) | at most 2 uA | pd, extracted array |
+| power-down current, with the logic as the kit's cells, ff, 1.32 V, 95 C | 4.52 uA (CI run of commit b78a18f), of which 3.34 uA the logic's cells, missed | at most 2 uA | pd, extracted array |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
 | top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
@@ -49,6 +50,14 @@ transistors and the control logic as its RTL under d_cosim.
 | TG off to b9 reference on, reference off to TG on | 1.42 ns, 0.84 ns | 0.2 ns (project rows) | sampler, extracted array |
 | top plate's rise as the top-plate switch opens | 14.0 mV | printed | sampler, extracted array |
 | MSB step error 31 ns after dac_ok rises | 0.018 LSB | 0.25 LSB (project row) | cdac, extracted array |
+| worst-code DNL, 99.7th percentile of 1000 mismatch draws | 0.284 LSB | below 0.5 LSB | model, extracted array |
+| lowest SNDR of 20 draws, full-scale tone at 489.3 kHz | 60.3 dB | at least 56 dB (59 dB stretch) | model, extracted array |
+| largest code difference, model against transistors, six DC inputs | 1 LSB | at most 1 LSB | agreement, extracted array |
+| failed checks of the logic's self-checking bench | 0 | 0 | logic, RTL around the model |
+| unknown outputs after reset, Icarus | 0 | 0 | logic, RTL |
+| worst setup or hold slack, slow and fast corners, 5% derate | 0.127 ns | at least 0 | flow, routed logic |
+| route violations, DRC markers, LVS errors | 0, 0, 0 | 0 | flow, routed logic |
+| logic power at 16 MHz, converting | 72.1 uW | reported | flow, routed logic, typical Liberty |
 
 CI runs every row at tt, ss (1.08 V, -40 C) and ff (1.32 V, 95 C), and its log holds those
 figures. Rows still open at any corner are listed in signoff/pending with their measured
@@ -58,7 +67,7 @@ The untrimmed offset of about -10 mV at tt comes mostly from the top-plate switc
 comparator alone gives -0.52 mV at code 32, while the top plate rises 14.0 mV as the switch
 opens in the sampler bench, whose load and timing differ from the offset bench's. The trim
 search opens the same switch, so it removes that rise with the comparator's own offset. In the
-CI run of commit dabe12a the trimmed offset over ten samples lay from -0.39 to +0.60 mV at tt
+CI runs of commits dabe12a and b78a18f the trimmed offset over ten samples lay from -0.39 to +0.60 mV at tt
 (half step 0.52 mV, mean +0.11 mV) and from -0.46 to +0.71 mV at ff (half step 0.65 mV, mean
 +0.21 mV), but at ss nine of ten samples were positive, from -0.10 to +0.39 mV against a half
 step of 0.32 mV (mean +0.15 mV). The item stands in signoff/pending.
@@ -67,6 +76,54 @@ The planted trim fault (each trim bank on the other integrating node) makes the 
 bench print negative trim steps at all three corners, but its run at ss stops with 'timestep
 too small' at a comparison within 20 uV of the threshold, so sign-off does not count it as
 caught. It stands in signoff/pending; the cdac configuration's layout fault is caught by LVS.
+The other two planted faults are one MSB unit left out of the placement table, so that the
+schematic and the drawn array both hold 511 units on b9 (dnl_model on the model bench), and the
+trial bit kept when comp says the DAC is above the input (logic_bench).
+
+## Model
+
+model/hurrywake_model.sv is a real-number model of the analog blocks around the same
+rtl/sar_ctrl.sv, run under Icarus. The top plate follows charge conservation over each plate's
+capacitance, the termination unit and the top plate's parasitic capacitance. The comparator
+adds its threshold, its trim step times the code and a Gaussian noise, and the sampler adds the
+sampled error against vin, read from a table of its value at zero slope and its lag behind the
+sampling instant. Each unit is drawn as the kit draws it, one draw of 1% scaled by
+1/sqrt(area), from one fixed-seed stream.
+
+The model bench (scripts/model_bench.py, bench model) takes every parameter from its own runs
+at the corner: an ac deck reads each plate's capacitance and the top plate's on the extracted
+array (model/capacitance.sp), the comparator bench's deck gives the threshold, trim step, half
+step and noise, and a sampler deck (model/sampler.sp) gives the top plate's rise in the trim
+search and the sampled error of a full-scale step after wake-up and of a 490 kHz full-scale
+sine, sampled at sixteen phases (at tt the top plate rises 8.6 mV in the trim search and the
+sampled input reads 8.8 to 9.7 mV low, the switch's pedestal over the plates' share of the
+top plate). It then draws 1000 arrays for DNL from their transition
+levels and runs 20 tone records for SNDR. The agreement bench (scripts/agreement_bench.py) runs
+the same block decks, the model at the six DC inputs of the macro bench, noiseless as the
+transistors are in transient, and the whole macro on transistors.
+
+At every corner the model reads 0 or 1 LSB above the transistors at the six inputs (CI run of
+commit b78a18f: 1002, 22, 769, 255, 513, 510 at tt against 1002, 21, 769, 254, 513, 510). The likeliest cause is the comparator's kickback on the
+floating top plate, which the model leaves out, so that its trim residual differs from the
+transistors' by up to a step.
+
+## Logic and flow
+
+verif/logic_tb.sv checks the logic around the model: every code of a slow ramp against the
+ideal code, the trim search from -40 to +40 mV of offset (both ends of the range), pd in the
+middle of a conversion and of the trim search, bias_ready falling while converting, valid for
+one cycle every 16, and the top-plate switch at every sampling instant and in reset.
+verif/reset_tb.sv drives every input to X before reset and counts unknown outputs after it.
+scripts/logic_bench.py (bench logic) runs both.
+
+scripts/flow.py (bench flow, `make flow`) runs rtl/sar_ctrl.sv through the stock OpenROAD flow
+on sg13g2_stdcell with the settings in flow/, times the routed logic at the slow and fast
+corners with a 5% derate, one corner loaded at a time, runs the kit's KLayout DRC and LVS on
+its GDS (the LVS script called directly) and reports its power at the typical corner with the
+activity of a gate-level run converting at 1 MS/s. The clock gate at the logic's input is the
+kit's latch-based sg13g2_lgcp_1. `make logic-netlist` types the flow's synthesised netlist out
+as the kit's cells (scripts/logic_netlist.py), and the pd bench holds them in power-down beside
+the d_cosim logic, so that its current includes their leakage.
 
 ## Run time
 
@@ -76,9 +133,11 @@ at tt, ss and ff with 1 ns as with 0.1 ns, and power within 0.2%. About 70% of i
 fall in the few ns after each clock edge, where the comparator regenerates, the logic's outputs
 switch and the array settles, and 85% of its time goes into loading the matrix. One macro run
 at tt took 10 minutes of wall time while other simulations shared the machine.
-A full CI run on a clean clone took 35 minutes (2115 s, commit 14bac8d) on 8 cores, above the
-30-minute aim, and most of it went into the 30 offset samples on the extracted array
-(signoff/pending). The run before the trim switches became multi-finger took 53 minutes.
+A full CI run on a clean clone took 55 minutes (3270 s, commit b78a18f) on 8 cores, above the
+30-minute aim (signoff/pending). The 30 offset samples on the extracted array take most of it,
+and the model and agreement benches (each with its own comparator and sampler runs, and the
+agreement with a whole macro run), the pd bench with the logic's 241 cells (about 9 minutes at
+ff) and the array fault's extraction came on top of the 35 minutes of commit 14bac8d.
 
 The offset bench runs at reltol = 1e-5 (doc/failures.rst) and spends about 85% of its time
 loading the transistor models, about 5.6 us for each transistor at each iteration. Each trim
@@ -152,13 +211,16 @@ binary search of the trim code from 32 with the comparator's half-step capacitor
 | folder | contents |
 |---|---|
 | spice/ | one block a file; cdac.sp and comparator.sp are typed out by scripts/gen_cdac.py and scripts/gen_comparator.py |
-| rtl/ | sar_ctrl.sv and its d_cosim wrapper |
+| rtl/ | sar_ctrl.sv with its clock gate, and its d_cosim wrapper |
+| model/ | the real-number model, its driver and the model bench's block decks |
+| verif/ | the logic's self-checking bench and its reset test |
+| flow/ | the OpenROAD flow's configuration, constraints and Tcl steps |
 | benches/ | ngspice testbenches |
 | signoff/ | the two signoff configurations, the locked limits and the pending list |
-| scripts/ | the array and comparator generators, the array's drawing, weights and picture, the kit-rule script, the crossings and the macro bench's figures |
+| scripts/ | the array and comparator generators, the array's drawing, weights and picture, the kit-rule script, the crossings, the macro bench's figures, the model, agreement, logic and flow benches, the DNL and SNDR measurements and the datasheet's plots |
 | tests/ | unit tests, their cases and the planted faults |
 | layout/ | the array's placement table |
-| doc/ | design review table, design failures, crossings and the layout picture |
+| doc/ | datasheet with its plots, design review table, design failures, crossings and the layout picture |
 
 ## Commands
 
@@ -168,12 +230,18 @@ binary search of the trim code from 32 with the comparator's half-step capacitor
 - `make layout`, `make weights` and `make kit-rules` draw the array, print its extracted weights
   and measure the two kit rules.
 - `make crossings` runs each block's shortest bench at the four crossings, outside CI.
+- `make flow` runs the logic through the OpenROAD flow into build/flow, `make logic` runs the
+  logic bench and reset test, and `make logic-netlist` writes the logic's cell netlist for the
+  pd bench.
+- `make plots RUNS=build/signoff/hurrywake/spec` draws the datasheet's plots from a whole
+  signoff run's model and macro files (it needs matplotlib).
 
 ## Tools
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-its d_cosim and Icarus library, Icarus Verilog 13, Python 3 and the IHP SG13G2 PDK under
-PDK_ROOT. `signoff run signoff/hurrywake.toml` runs every bench at the typical, slow and fast
+its d_cosim and Icarus library, Icarus Verilog 13, Python 3 with numpy, Yosys with read_slang,
+OpenROAD, KLayout, the OpenROAD flow scripts under FLOW_HOME and the IHP SG13G2 PDK under
+PDK_ROOT. `make plots` also needs matplotlib. `signoff run signoff/hurrywake.toml` runs every bench at the typical, slow and fast
 corners and judges each figure against the specification, and `signoff run signoff/cdac.toml`
 checks the drawn array (DRC, LVS and its settling bench). .ci/run starts the two side by side
 and prints its wall time. Its last line is the verdict, and only

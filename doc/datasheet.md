@@ -1,0 +1,172 @@
+# HurryWake datasheet
+
+HurryWake is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG13G2 at 1.2 V,
+for the diagnostics channel of an optical transceiver. It converts a single-ended input from 0
+to 1.0 V against an external 1.0 V reference. The host keeps it powered down between polls. On
+release of pd it starts its bias, trims its comparator offset and delivers its first valid code
+within 5 us, then converts continuously at 1 MS/s until pd is asserted again.
+
+The converter samples on the bottom plates of a binary-weighted array of 1024 cap_cmim units,
+each 2.74 um square and sized from Pelgrom matching so that 3 sigma of the mid-code DNL is 0.35
+LSB. A PMOS-input StrongARM comparator with a 6-bit capacitive trim of about 1 mV a step decides
+the bits, and one state machine runs both the conversion and the wake-up trim search.
+
+## Block diagram
+
+```
+ vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ──┐
+ vcm ──[ top-plate switch ]─────────────────────────────────────────────────────────────────┤
+            dac_ok ─────────────────────────> predrivers                                      v
+ clk ─[clock gate]─> [ sar_ctrl ] ── track, topsw, dac_en, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
+                      ^  ^                                                                 │    ^ vbp
+                      │  └── comp ─────────────────────────────────────────────────────────┘    │
+                      └───── ready ────────── [ bias: beta multiplier, start-up, pd clamps ] ────┘
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vref | in | 1.0 V reference, feeds the reference switches only |
+| vcm | in | 0.5 V, top-plate and comparator reference |
+| vin | in | 0 to 1.0 V |
+| clk | in | 16 MHz, may run during power-down |
+| pd | in | power-down, active high, asynchronous |
+| data[9:0] | out | last code, loaded in cycle 14 of each conversion |
+| valid | out | high for one clock cycle with each new code |
+| ready | out | trim done, conversions running |
+| trim[5:0] | out | trim code found at wake-up, for test |
+
+## Operating conditions
+
+| parameter | min | typ | max |
+|---|---|---|---|
+| vdd | 1.08 V | 1.2 V | 1.32 V |
+| temperature | -40 C | 27 C | 95 C |
+| vref, through at most 10 ohm with 100 pF at the pin | | 1.0 V | |
+| vcm, through at most 10 ohm with 100 pF at the pin | | 0.5 V | |
+| vin source impedance, with 1 pF at the pin | | | 500 ohm |
+| clk, with edges of 0.5 ns | | 16 MHz | |
+
+The three corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V,
+95 C, fast passives). The block benches were also run at the crossings of these ranges (slow
+and cold, fast and hot at 1.08 V, passives against transistors), outside the sign-off run.
+
+## Electrical characteristics
+
+Every figure below comes from one sign-off run on a clean clone, the CI run of commit
+b78a18f, unless its row names another run. The source column says whether a figure comes
+from the model, the schematic or the extracted layout. The array is drawn, so every
+transistor-level bench that holds it simulates its extracted netlist, with the other blocks
+on their schematics and the control logic as its RTL under ngspice's d_cosim. The model is the
+real-number SystemVerilog model, whose parameters its own bench measures at each corner on the
+extracted array and the block schematics.
+
+| parameter | min | typ (tt) | max | limit | source |
+|---|---|---|---|---|---|
+| resolution | | 10 bits | | | |
+| conversion rate, 16 cycles of the 16 MHz clock | | 1 MS/s | | | |
+| worst-code DNL, 99.7th percentile of 1000 mismatch draws | 0.283 LSB (ff) | 0.284 LSB | 0.284 LSB (ss) | below 0.5 LSB | model, extracted array |
+| worst-code DNL, largest of the 1000 draws | 0.363 LSB (ff) | 0.363 LSB | 0.364 LSB (ss) | | model, extracted array |
+| SNDR, lowest of 20 draws, full-scale tone at 489.3 kHz | 57.9 dB (ss) | 60.3 dB | 60.3 dB (tt) | at least 56 dB (59 dB stretch) | model, extracted array |
+| SNDR, mean of the 20 draws | 58.2 dB (ss) | 60.7 dB | 60.7 dB (tt) | | model, extracted array |
+| ENOB of the lowest SNDR | 9.33 bits (ss) | 9.72 bits | 9.72 bits (tt) | | model, extracted array |
+| INL at six DC inputs from 2% to 98% of full scale, end-point line | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | macro, extracted array |
+| codes for the centres of 1002, 21, 769, 254, 513 and 510 | as ideal | as ideal | as ideal | within 32 LSB | macro, extracted array |
+| offset and gain error of the end-point line through the six codes | 0 LSB, 0 %FS | 0 LSB, 0 %FS | 0 LSB, 0 %FS | reported | macro, extracted array |
+| largest code difference, model against transistors, at the six inputs | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | agreement, extracted array |
+| comparator offset after the trim search, 10 mismatch samples a corner | -0.46 mV (ff) | -0.39 to +0.60 mV | +0.71 mV (ff) | within 2 mV | offset, extracted array |
+| comparator offset at trim code 32, 10 mismatch samples a corner | -16.1 mV (ff) | -12.7 to -8.1 mV | -5.6 mV (ss) | reported | offset, extracted array |
+| trim code found at wake-up, without mismatch | 41 (tt) | 41 | 43 (ss) | | macro, extracted array |
+| trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.63 mV (ss) | 1.03 to 1.06 mV | 1.34 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
+| comparator noise, an estimate from .noise | 80 uV rms (ss) | 117 uV rms | 142 uV rms (ff) | at most 200 uV rms | comparator, schematic |
+| comparator decision time, 0.25 mV beyond the threshold | 4.1 ns (ff) | 6.2 ns | 14.2 ns (ss) | at most 25 ns | comparator, schematic |
+| power from vdd and vref at 1 MS/s, logic excluded | 25.2 uW (ss) | 30.6 uW | 39.5 uW (ff) | at most 100 uW at tt | macro, extracted array |
+| logic power at 16 MHz, converting | | 72.1 uW | | reported | flow, routed logic, typical Liberty |
+| power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 4.52 uA, of which 3.34 uA the logic's cells | at most 2 uA, missed | pd, extracted array and the logic's cells |
+| power-down release to the first valid code | 2.12 us (ff) | 2.25 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
+| bias ready after pd release and after a vdd ramp | 0.27 us (ff) | 0.80 us, 0.76 us | 1.17 us (ss) | at most 1.5 us | startup, schematic |
+| bias ready, 10 mismatch samples a corner | 0.26 us (ff) | 0.48 to 0.81 us | 1.19 us (ss) | at most 1.5 us | startup, schematic |
+| spread of the track time constant over vin | 0.19 ns (ff) | 0.22 ns | 0.26 ns (ss) | 0.5 ns budget | sampler, extracted array |
+| lag of the sampled input behind the sampling edge | 8.1 ns (ff) | 9.6 to 9.8 ns | 14.0 ns (ss) | | model bench's sampler deck, extracted array |
+| top-plate switch time constant with the array on the top plate | 1.0 ns (ff) | 1.9 ns | 4.7 ns (ss) | at most 5 ns | sampler, extracted array |
+| worst setup or hold slack of the logic at 16 MHz, slow and fast corners, 5% derate | | 0.127 ns | | at least 0 | flow, routed logic |
+| route violations, DRC markers, LVS errors of the routed logic | | 0, 0, 0 | | 0 | flow, routed logic |
+
+Noise figures are estimates. ngspice's devices are silent in transient, so the comparator's
+noise comes from .noise with the comparator held in its integration phase, integrated up to
+1/(2 Tint), and the model adds it as a Gaussian draw at every decision.
+
+The power-down current misses its limit. The control logic's cells leak 3.3 uA at ff, 1.32 V
+and 95 C, and a switch on the logic's supply with isolated outputs is needed (see the pending
+list of the sign-off configuration).
+
+## Conversion timing
+
+A conversion takes 16 cycles of the 16 MHz clock.
+
+| cycles | what happens |
+|---|---|
+| 0 to 3 | track: the bottom-plate TGs and the top-plate switch are on, the reference switches are off |
+| end of 3 | the sampling instant: the top-plate switch opens first, then the TGs, and the reference switches are enabled once the TGs are off |
+| 4 to 13 | ten decisions, MSB first; the trial bit is set at the rising edge, the array settles while clk is high and the comparator decides while clk is low |
+| 14 | data[9:0] is loaded and valid is high |
+| 15 | the bottom plates are grounded with the top-plate switch closed, then track starts again |
+
+The code in data belongs to the sample taken 11 cycles before valid rises. The sampled input
+lags the clock edge that ends cycle 3 by 9.6 to 9.8 ns at tt (model bench, mostly the 500 ohm
+source on the array through the TGs). The lag is the same for every input level within 0.24 ns
+at tt and 0.56 ns at ss, which sets the model's lowest SNDR at ss.
+
+## Wake-up
+
+pd is asynchronous. While pd is high the clock is stopped at the macro's input by the kit's
+latch-based clock gate, the logic is held in reset, the bias cell is off, the comparator is held
+in reset, every TG is off and every bottom plate is grounded. The top-plate switch stays closed,
+so the top plate rests at vcm.
+
+| step | time |
+|---|---|
+| pd falls to the bias cell's ready | 0.26 to 1.19 us over the corners and 10 mismatch samples each (startup bench) |
+| synchroniser, then the trim search of 8 cycles | 10 cycles, 0.63 us (the logic's cycle count) |
+| first conversion to valid | 15 cycles, 0.94 us (the logic's cycle count) |
+| pd release to the first valid code | 2.12 us (ff), 2.25 us (tt), 2.50 us (ss) (macro bench) |
+
+The trim search opens the top-plate switch over the grounded bottom plates, as the sampling
+instant does, and runs six binary steps from code 32 with a half-step capacitor switched in, so
+the switch's charge injection is trimmed out together with the comparator's offset.
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| capacitor array with its reference switches, drawn | 52,584 um2 | klayout.db drawing of the array |
+| control logic, placed and routed | 4,792 um2 of cells in a 157.5 um square block | OpenROAD flow |
+| sampler, comparator, bias | not drawn | |
+
+Area is reported and does not gate the release.
+
+## Plots
+
+The plots are made by scripts/datasheet_plots.py (`make plots RUNS=...`) from the files that
+the model and macro benches of the CI run of commit b78a18f left in its run folders.
+doc/cdac_layout.png is made by scripts/cdac_png.py (`make picture`).
+
+![DNL and INL](model_linearity.png)
+
+DNL and INL of the draw at the 99.7th percentile of 1000 mismatch draws, model at tt.
+
+![Output spectrum](model_spectrum.png)
+
+Output spectrum of the draw with the lowest SNDR of 20, model at tt, 1024 samples of a coherent
+full-scale tone at 489.3 kHz.
+
+![Wake-up and trim](macro_wake.png)
+
+The whole macro on transistors at tt: the top plate against vcm, the trim code and the ready
+and valid outputs after pd falls at 0.2 us.
+
+![Layout of the array](cdac_layout.png)
+
+The drawn array with its dummy ring and the reference-switch slices under its columns.
