@@ -7,11 +7,11 @@ comparator decision time, tail drop, hold, trim steps, energy and noise
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
-* pd comes through 200 ohm and a 5 fF wire, as in the start-up bench; without the wire one
-* run of the trim fault's copy stalled the time step at pd (tt, 47 ns)
+* pd comes through 200 ohm and a 20 fF wire. With no wire one run of the trim fault's copy
+* stalled the time step at pd (tt, 47 ns), and with 5 fF, a 1 ps pole, another did (ss, 54 ns).
 vpd pd_src 0 0
 rpd pd_src pd 200
-cpd pd 0 5f
+cpd pd 0 20f
 xbias pd vbp ready vdd 0 bias
 
 * REFERENCE PINS

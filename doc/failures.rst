@@ -59,9 +59,15 @@ Benches
   faulty copy then ran and failed trim_step_31_32 at tt, but stopped the same way at ss (54 ns,
   a comparison within 20 uV of the threshold with the half step on, in the half-step search
   that follows the trim-step searches). As at the offset bench, a comparison that close to
-  the threshold can stall the time step. Not mended: the fault stands in signoff/pending.
+  the threshold can stall the time step. That cause was wrong, as the entry below says.
 - **A settling measure found no crossing.** A ``{param}`` in a control-block ``meas`` is not
   evaluated. Levels in control blocks are literal values of the corner's parameters.
+- **The trim fault's copy still stalled its comparator bench at ss** ('timestep too small' at
+  node pd, 54 ns, in the CI runs of commits dabe12a to b78a18f), so signoff discarded that run
+  and did not count the fault as caught. 54 ns falls in the run's first decision, 1.25 mV from
+  the trial offset, not in the comparison near the threshold. pd comes through 200 ohm, and the
+  5 fF wire made a 1 ps pole. With 20 fF both copies run at every corner, and the clean copy's
+  figures are those of the CI run of b78a18f (signoff sim of each copy at each corner).
 
 Trim
 ----

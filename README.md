@@ -67,18 +67,18 @@ The untrimmed offset of about -10 mV at tt comes mostly from the top-plate switc
 comparator alone gives -0.52 mV at code 32, while the top plate rises 14.0 mV as the switch
 opens in the sampler bench, whose load and timing differ from the offset bench's. The trim
 search opens the same switch, so it removes that rise with the comparator's own offset. In the
-CI runs of commits dabe12a and b78a18f the trimmed offset over ten samples lay from -0.39 to +0.60 mV at tt
-(half step 0.52 mV, mean +0.11 mV) and from -0.46 to +0.71 mV at ff (half step 0.65 mV, mean
-+0.21 mV), but at ss nine of ten samples were positive, from -0.10 to +0.39 mV against a half
-step of 0.32 mV (mean +0.15 mV). The item stands in signoff/pending.
+CI runs of commits dabe12a and b78a18f the trimmed offset over ten samples lay from -0.39 to
++0.60 mV at tt (half step 0.52 mV, mean +0.11 mV) and from -0.46 to +0.71 mV at ff (half step
+0.65 mV, mean +0.21 mV), but at ss nine of ten samples were positive, from -0.10 to +0.39 mV
+against a half step of 0.32 mV (mean +0.15 mV). The item stands in signoff/pending.
 
 The planted trim fault (each trim bank on the other integrating node) makes the comparator
-bench print negative trim steps at all three corners, but its run at ss stops with 'timestep
-too small' at a comparison within 20 uV of the threshold, so sign-off does not count it as
-caught. It stands in signoff/pending; the cdac configuration's layout fault is caught by LVS.
-The other two planted faults are one MSB unit left out of the placement table, so that the
-schematic and the drawn array both hold 511 units on b9 (dnl_model on the model bench), and the
-trial bit kept when comp says the DAC is above the input (logic_bench).
+bench print negative trim steps at all three corners (-1.06, -0.65 and -1.34 mV from code 31
+to 32 at tt, ss and ff, signoff sim of the faulty copy), and the cdac configuration's layout
+fault is caught by LVS. The other two planted faults are one MSB unit left out of the
+placement table, so that the schematic and the drawn array both hold 511 units on b9
+(dnl_model on the model bench), and the trial bit kept when comp says the DAC is above the
+input (logic_bench).
 
 ## Model
 
