@@ -8,13 +8,13 @@ single-ended, binary-weighted set of 1024 cap_cmim units, each 2.74 um square, s
 matching so that 3 sigma of the mid-code DNL is 0.35 LSB with kc = 1 %um.
 
 ```
- vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ──┐
- vcm ──[ top-plate switch ]─────────────────────────────────────────────────────────────────┤
-            dac_ok ─────────────────────────> predrivers                                      v
+ vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ─────┐
+ vcm ──[ top-plate switch ]────────────────────────────────────────────────────────────────────┤
+            dac_ok ─────────────────────────> predrivers                                         v
  clk ─[clock gate]─> [ sar_ctrl ] ── track, topsw, dac_en, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
-                      ^  ^                                                                 │    ^ vbp
-                      │  └── comp ─────────────────────────────────────────────────────────┘    │
-                      └───── ready ────────── [ bias: beta multiplier, start-up, pd clamps ] ────┘
+                         ^  ^                                                                 │    ^ vbp
+                         │  └── comp ─────────────────────────────────────────────────────────┘    │
+                         └───── ready ────────── [ bias: beta multiplier, start-up, pd clamps ] ────┘
 ```
 
 ## Results
@@ -133,7 +133,7 @@ at tt, ss and ff with 1 ns as with 0.1 ns, and power within 0.2%. About 70% of i
 fall in the few ns after each clock edge, where the comparator regenerates, the logic's outputs
 switch and the array settles, and 85% of its time goes into loading the matrix. One macro run
 at tt took 10 minutes of wall time while other simulations shared the machine.
-A full CI run on a clean clone took 55 minutes (3270 s, commit b78a18f) on 8 cores, above the
+A full CI run on a clean clone took 54 minutes (3230 s, commit c964963) on 8 cores, above the
 30-minute aim (signoff/pending). The 30 offset samples on the extracted array take most of it,
 and the model and agreement benches (each with its own comparator and sampler runs, and the
 agreement with a whole macro run), the pd bench with the logic's 241 cells (about 9 minutes at

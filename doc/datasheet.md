@@ -14,13 +14,13 @@ the bits, and one state machine runs both the conversion and the wake-up trim se
 ## Block diagram
 
 ```
- vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ──┐
- vcm ──[ top-plate switch ]─────────────────────────────────────────────────────────────────┤
-            dac_ok ─────────────────────────> predrivers                                      v
+ vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ─────┐
+ vcm ──[ top-plate switch ]────────────────────────────────────────────────────────────────────┤
+            dac_ok ─────────────────────────> predrivers                                         v
  clk ─[clock gate]─> [ sar_ctrl ] ── track, topsw, dac_en, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
-                      ^  ^                                                                 │    ^ vbp
-                      │  └── comp ─────────────────────────────────────────────────────────┘    │
-                      └───── ready ────────── [ bias: beta multiplier, start-up, pd clamps ] ────┘
+                         ^  ^                                                                 │    ^ vbp
+                         │  └── comp ─────────────────────────────────────────────────────────┘    │
+                         └───── ready ────────── [ bias: beta multiplier, start-up, pd clamps ] ────┘
 ```
 
 ## Pins
@@ -56,7 +56,9 @@ and cold, fast and hot at 1.08 V, passives against transistors), outside the sig
 ## Electrical characteristics
 
 Every figure below comes from one sign-off run on a clean clone, the CI run of commit
-b78a18f, unless its row names another run. The source column says whether a figure comes
+b78a18f, unless its row names another run. The CI run of commit c964963, whose only change to
+a circuit or bench was the comparator bench's pd wire, gave the same figures (the comparator's
+decision time within 0.001 ns). The source column says whether a figure comes
 from the model, the schematic or the extracted layout. The array is drawn, so every
 transistor-level bench that holds it simulates its extracted netlist, with the other blocks
 on their schematics and the control logic as its RTL under ngspice's d_cosim. The model is the
