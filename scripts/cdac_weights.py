@@ -18,17 +18,20 @@ def number(text):
     return float(match.group(1)) * scale
 
 
-def read_array(text):
-    """Units and capacitance to top of every plate, from the cdac subcircuit of a flat netlist."""
-    lines = []
-    inside = False
+def cdac_lines(text):
+    """The element lines of the cdac subcircuit of a flat netlist, continuations joined."""
+    joined = []
     for raw in text.splitlines():
         line = raw.split("$", 1)[0].strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    lines = []
+    inside = False
+    for line in joined:
         words = line.split()
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == "cdac"
@@ -38,6 +41,12 @@ def read_array(text):
             lines.append(line)
     if not lines:
         raise ValueError("no cdac subcircuit")
+    return lines
+
+
+def read_array(text):
+    """Units and capacitance to top of every plate, from the cdac subcircuit of a flat netlist."""
+    lines = cdac_lines(text)
 
     plates = {}
     for line in lines:

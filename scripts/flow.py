@@ -33,6 +33,12 @@ class StepFailed(Exception):
     pass
 
 
+def stock_flow(work, *targets):
+    """The stock flow's make command on this design, with everything it writes under work."""
+    return ["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
+            f"FLOW_HOME={FLOW_HOME}", *targets]
+
+
 def run(step, command, log, cwd, env=None):
     """Run one tool with its output in log; a non-zero exit stops the bench."""
     print(f"flow: {step}", file=sys.stderr, flush=True)
@@ -73,9 +79,7 @@ def main():
     sdc = FLOW / "constraint.sdc"
 
     # THE STOCK FLOW, run from its work folder, which holds everything it writes
-    run("OpenROAD-flow-scripts, synthesis to the final GDS",
-        ["make", "-f", FLOW_HOME / "Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={orfs}",
-         f"FLOW_HOME={FLOW_HOME}"], out / "orfs.log", cwd=orfs)
+    run("OpenROAD-flow-scripts, synthesis to the final GDS", stock_flow(orfs), out / "orfs.log", cwd=orfs)
     odb, spef, gds, netlist = (results / name for name in ("6_final.odb", "6_final.spef", "6_final.gds", "6_final.v"))
     for path in (odb, spef, gds, netlist):
         if not path.is_file():

@@ -8,8 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flow  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PORTS = ["clk", "pd", "bias_ready", "comp", "track", "topsw", "dac_en", "dac[9:0]", "comp_en", "trim[5:0]",
          "data[9:0]", "valid", "ready"]
@@ -126,8 +128,7 @@ def synthesise(work):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     with open(work / "synth.log", "w") as log:
-        done = subprocess.run(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-                               f"WORK_HOME={work}", f"FLOW_HOME={FLOW_HOME}", "synth"],
+        done = subprocess.run([str(part) for part in flow.stock_flow(work, "synth")],
                               cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise NetlistError(f"the flow's synthesis stopped; see {work / 'synth.log'}")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """The model's command bench: block runs at the corner, then the model's DNL draws and tone records."""
-import glob
 import math
 import os
 import re
@@ -12,6 +11,7 @@ import numpy
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import adc_metrics  # noqa: E402
 import cdac_weights  # noqa: E402
+import logic_bench  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PLATES = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "b8", "b9", "bt"]
@@ -116,21 +116,9 @@ def array_units(netlist_text):
     plates = cdac_weights.read_array(netlist_text)
     units = {plate: int(round(plates.get(plate, {"units": 0})["units"])) for plate in PLATES}
     sizes = set()
-    inside = False
-    lines = []
-    for raw in netlist_text.splitlines():
-        line = raw.split("$", 1)[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    for line in lines:
+    for line in cdac_weights.cdac_lines(netlist_text):
         words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "cdac"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "cap_cmim" in words and words[1] == "top" and words[2] in PLATES:
+        if "cap_cmim" in words and words[1] == "top" and words[2] in PLATES:
             params = dict(word.lower().split("=", 1) for word in words if "=" in word)
             sizes.add((cdac_weights.number(params["w"]) * 1e6, cdac_weights.number(params["l"]) * 1e6))
     if len(sizes) != 1:
@@ -250,7 +238,6 @@ def sampler(folder, array, vref):
         "first_error_mv": first_error_mv,
         "first_extra_mv": first_error_mv - table_value(table, level, 1),
         "first_level": level,
-        "errors_mv": errors_mv,
     }
 
 
@@ -278,7 +265,10 @@ def plusargs(parameters):
 
 def build_model(folder):
     sources = [os.path.join(ROOT, "model", "hurrywake_model.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
-    sources += sorted(path for path in glob.glob(os.path.join(ROOT, "rtl", "*.sv")) if not path.endswith("_cosim.sv"))
+    try:
+        sources += logic_bench.rtl_sources()
+    except logic_bench.BenchError as error:
+        raise BenchError(str(error))
     binary = os.path.join(folder, "model.vvp")
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", binary] + sources, capture_output=True, text=True)
     if result.returncode != 0:

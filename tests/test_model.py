@@ -1,4 +1,3 @@
-import glob
 import math
 import os
 import subprocess
@@ -12,6 +11,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import adc_metrics  # noqa: E402
 import macro_figures  # noqa: E402
+import model_bench  # noqa: E402
 
 IDEAL = [1002, 21, 769, 254, 513, 510]
 # default array of the model: 1024 units of 11.7 fF and 1000 fF more on the top plate
@@ -44,12 +44,7 @@ class ModelRuns(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.mkdtemp(prefix="model_test_")
-        cls.binary = os.path.join(cls.folder, "model.vvp")
-        sources = [os.path.join(ROOT, "model", "hurrywake_model.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
-        sources += sorted(path for path in glob.glob(os.path.join(ROOT, "rtl", "*.sv"))
-                          if not path.endswith("_cosim.sv"))
-        subprocess.run(["iverilog", "-g2012", "-Wall", "-o", cls.binary] + sources, check=True,
-                       capture_output=True, text=True)
+        cls.binary = model_bench.build_model(cls.folder)
 
     def run_model(self, mode, *args):
         out = os.path.join(self.folder, f"{mode}.txt")
