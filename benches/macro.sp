@@ -42,17 +42,26 @@ bvin_source vin_src 0 v = (v(q0) + 2*v(q1) + 4*v(q2)) < 0.5 ? {in0} :
 rin vin_src vin 500
 cin vin 0 1p
 
+* END OF RUN
+* The counter reads six from the sixth valid pulse, and the run stops about 45 ns later, once
+* that code has been read. The stop time only bounds a wake that fails.
+bdone done 0 v = v(q1) * v(q2)
+rdone done done_late 1k
+cdone done_late 0 20p
+
 * MACRO
 xdut vdd 0 vref vcm vin clk pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + valid ready trim5 trim4 trim3 trim2 trim1 trim0 hurrywake
 
-.tran 1n 9.6u
+.tran 1n 12u
 
 .control
 set num_threads=1
 save v(valid) v(ready) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsupply) i(vref_source) v(vin) v(vdd) v(vref_src)
-+ v(xdut.top) v(vcm)
++ v(xdut.top) v(vcm) v(done_late)
+* stop when reads only saved vectors
+stop when v(done_late) > 0.9
 run
 
 * wake-up waveform for the datasheet's plot

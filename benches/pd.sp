@@ -40,18 +40,18 @@ xlogic clk pd 0 0 lg_track lg_topsw lg_dac_en lg_dac9 lg_dac8 lg_dac7 lg_dac6 lg
 + lg_data9 lg_data8 lg_data7 lg_data6 lg_data5 lg_data4 lg_data3 lg_data2 lg_data1 lg_data0
 + lg_valid lg_ready vdd_logic 0 sar_ctrl_cells
 
-.tran 2n 3u
+.tran 2n 2u
 
 .control
 set num_threads=1
 save i(vsupply) i(vref_source) i(vlogic) v(ready)
 run
 
-* Averaged over the last 2 us, after the bias cell's clamps have settled; the supply current
-* includes the logic cells'.
-meas tran supply_current avg i(vsupply) from=1u to=3u
-meas tran reference_current avg i(vref_source) from=1u to=3u
-meas tran logic_current avg i(vlogic) from=1u to=3u
+* Averaged from 1 us to 2 us, sixteen clock cycles, once the bias cell's clamps have settled;
+* the supply current includes the logic cells'.
+meas tran supply_current avg i(vsupply) from=1u to=2u
+meas tran reference_current avg i(vref_source) from=1u to=2u
+meas tran logic_current avg i(vlogic) from=1u to=2u
 let current_ua = -(supply_current + reference_current) * 1e6
 let logic_current_ua = logic_current * 1e6
 echo "current_ua = $&current_ua"

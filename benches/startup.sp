@@ -38,7 +38,7 @@ vprobe1 dprobe1 0 0
 xprobe2 dprobe2 vbp2 vdd2 vdd2 sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 vprobe2 dprobe2 0 0
 
-.tran 2n 6u
+.tran 2n 4u
 .control
 set num_threads=1
 save v(vdd1) v(pd1) v(ready1) v(ready2) i(vprobe1) i(vprobe2)
@@ -48,7 +48,7 @@ let vmid = 0.5*v(vdd1)[0]
 * PD RELEASE
 meas tran release_s when v(pd1)=$&vmid fall=1
 meas tran ready1_s when v(ready1)=$&vmid rise=1
-meas tran final1_a avg i(vprobe1) from=5.5u to=6u
+meas tran final1_a avg i(vprobe1) from=3.5u to=4u
 meas tran at_ready1_a find i(vprobe1) at=$&ready1_s
 let ready_us = (ready1_s - release_s)*1e6
 let ready_error_pct = 100*abs(at_ready1_a/final1_a - 1)
@@ -57,7 +57,7 @@ echo "ready_error_pct = $&ready_error_pct"
 
 * SUPPLY RAMP
 meas tran ready2_s when v(ready2)=$&vmid rise=1
-meas tran final2_a avg i(vprobe2) from=5.5u to=6u
+meas tran final2_a avg i(vprobe2) from=3.5u to=4u
 meas tran at_ready2_a find i(vprobe2) at=$&ready2_s
 let ready_us = (ready2_s - 1.5u)*1e6
 let ready_error_pct = 100*abs(at_ready2_a/final2_a - 1)

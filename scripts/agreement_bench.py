@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """The agreement bench: the whole macro on transistors and the model at the six DC inputs of one corner."""
+import concurrent.futures
 import os
 import sys
 
@@ -22,7 +23,11 @@ def largest_difference(transistor_pairs, model_pairs):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        parameters = model_bench.block_parameters(folder)
+        # the block decks and the whole macro run side by side, one thread each
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            macro_log = pool.submit(model_bench.run_ngspice, "macro", model_bench.deck_text("benches/macro.sp"), folder)
+            parameters = model_bench.block_parameters(folder, pool)
+            log = macro_log.result()
         model_bench.print_parameters(parameters)
 
         # The transistors are silent in transient, so the model's DC run is noiseless too.
@@ -31,7 +36,6 @@ def main():
         binary = model_bench.build_model(folder)
         model_pairs = macro_figures.read_codes(model_bench.run_model(binary, folder, "dc", args))
 
-        log = model_bench.run_ngspice("macro", model_bench.deck_text("benches/macro.sp"), folder)
         transistor_pairs = macro_figures.read_codes(log)
         difference = largest_difference(transistor_pairs, model_pairs)
     except (model_bench.BenchError, ValueError, OSError, KeyError) as error:

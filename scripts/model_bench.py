@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """The model's command bench: block runs at the corner, then the model's DNL draws and tone records."""
+import concurrent.futures
 import math
 import os
 import re
@@ -146,9 +147,8 @@ def capacitances(folder, netlist_text):
 
 
 # COMPARATOR
-def comparator(folder):
+def comparator(log):
     """Threshold at code 32, trim step, half step and noise, from the comparator's own bench."""
-    log = run_ngspice("comparator", deck_text("benches/comparator.sp"), folder)
     figures = read_figures(log, ["offset_mv", "offset_code0_mv", "half_step_mv", "noise_uv_rms"], "comparator")
     return {
         "threshold_mv": figures["offset_mv"],
@@ -219,10 +219,9 @@ def table_value(table, level, column):
     return table[-1][column]
 
 
-def sampler(folder, array, vref):
+def sampler(log, array, vref):
     """Top plate over grounded plates in the trim search, and the sampled error against vin."""
     count = SAMPLER_SINE_SAMPLES + 1
-    log = run_ngspice("sampler", deck_text("model/sampler.sp"), folder)
     figures = read_figures(log, ["trim_pedestal_mv"], "sampler")
     held = sampled_inputs(read_samples(log, count, "sampler"), array)
     references = sine_references(vref, SAMPLER_SINE_SAMPLES)
@@ -288,17 +287,19 @@ def run_model(binary, folder, mode, args):
         return handle.read()
 
 
-def block_parameters(folder):
-    """Every parameter of the model from this corner's block runs."""
+def block_parameters(folder, pool):
+    """Every parameter of the model from this corner's block runs, which run side by side in pool."""
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist_text = handle.read()
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    comparator_log = pool.submit(run_ngspice, "comparator", deck_text("benches/comparator.sp"), folder)
+    sampler_log = pool.submit(run_ngspice, "sampler", deck_text("model/sampler.sp"), folder)
     array = capacitances(folder, netlist_text)
     return {
         "vref": vref,
         "array": array,
-        "comparator": comparator(folder),
-        "sampler": sampler(folder, array, vref),
+        "comparator": comparator(comparator_log.result()),
+        "sampler": sampler(sampler_log.result(), array, vref),
     }
 
 
@@ -324,7 +325,8 @@ def print_parameters(parameters):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        parameters = block_parameters(folder)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            parameters = block_parameters(folder, pool)
         print_parameters(parameters)
         args = plusargs(parameters)
         binary = build_model(folder)
