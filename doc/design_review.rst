@@ -75,7 +75,8 @@ First review
      - medium
      - A half-step capacitor centres the search. A fixed one only shifts the offset, so it is
        switched in while the search runs and out afterwards.
-     - offset_trimmed at all corners; offset bench prints trim_step_mv
+     - offset_trimmed at all corners; the comparator bench's trim step rows at every corner;
+       the offset bench prints trim_step_mean_mv, the mean step from code 32 to the trim code
    * - 10
      - The CI budget did not multiply by corners, samples and faults (179 CPU minutes).
      - medium
@@ -172,7 +173,7 @@ the drawn array, the model and the CI budget were checked by hand against their 
      - medium
      - A successive approximation of the comparator's reference in the bench, halving its move
        after each comparison, fine to better than 0.1 mV over +-49 mV at code 32.
-     - offset bench at every corner (offset_trimmed, offset_untrimmed, trim_step_mv)
+     - offset bench at every corner (offset_trimmed, offset_untrimmed, trim_step_mean_mv)
    * - 18
      - CI took 48 to 60 minutes, because every deck stepped at most 0.1 or 0.2 ns and the trim
        fault reran 30 offset samples of 4 to 5 minutes.
@@ -222,6 +223,39 @@ the drawn array, the model and the CI budget were checked by hand against their 
      - Every bench feeds them through 200 ohm with 0.5 ns edges.
      - every bench
 
+Third review
+------------
+
+The landings that drew the array and added the model, the logic's bench, the flow and the
+datasheet were reviewed by reading their benches, model and RTL and by one full CI run of a clean
+clone of commit 2acf0de. Finding 26 is worked here. Findings 25 and 27 to 34 of that review are
+not yet carried in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A whole CI run of commit 2acf0de took 6312 s on 8 cores of one host, against CI's limit of
+       120 minutes, and 3338 s on another. It spent about 740 CPU minutes, 408 of them in the
+       offset bench's 30 samples, so the next bench would take the slower host past the limit,
+       and a host with fewer cores further.
+     - high
+     - .ci/run prints its wall time, its CPU minutes, the CPU minutes over two as the estimate of
+       a two-core run, and each bench's minutes from its run folders. The offset bench finds its
+       thresholds in the first two conversions after ready, without the third window, and runs
+       the bias cell's start at reltol = 1e-4; the startup bench runs 4 us, the pd bench 2 us,
+       and the macro stops after its sixth code; the model and agreement benches run their
+       decks side by side. On one host the CPU time fell from 367.6 to 277.8 minutes, to 76%
+       and not to half.
+     - the run-time lines of .ci/run; CI run of commit 0e89eb4 (2412 s and 277.8 CPU minutes
+       on 8 cores, two cores an estimate of 139 minutes); ci_time pending
+
 Findings from the model, the logic's benches and the flow
 ---------------------------------------------------------
 
@@ -237,7 +271,7 @@ the last column.
      - Severity
      - Fix
      - Covered by
-   * - 25
+   * - 35
      - The plan gave the logic and its clock gate 0.5 uA in power-down. The synthesised logic,
        simulated as the kit's cells at ff, 1.32 V and 95 C, leaks 3.3 uA, so the pd bench reads
        4.5 uA against 2 uA.
@@ -245,35 +279,35 @@ the last column.
      - None yet. The logic's supply must be switched off while pd is high, with its outputs
        held at their power-down values.
      - pd bench with the logic's cells; pd_current pending
-   * - 26
+   * - 36
      - A plain AND gate on the clock can cut a clock pulse short when the asynchronous pd
        changes while clk is high.
      - medium
      - The clock gate is the kit's latch-based sg13g2_lgcp_1, whose enable passes only while
        clk is low.
      - flow bench (the cell is the first the clock meets); logic bench, pd in a conversion
-   * - 27
+   * - 37
      - The model leaves out the comparator's kickback on the floating top plate, so its trim
        residual can differ from the transistors' by up to one step, and it reads 0 to 1 LSB
        above them at the six DC inputs.
      - low
      - None. The agreement row holds at 1 LSB at tt and ff.
      - model_agreement
-   * - 28
+   * - 38
      - A sampler term fitted as a quadratic pedestal and lag missed single samples by 0.57 mV
        at ss.
      - low
      - The model reads a table of the pedestal and the lag at the nine levels of a sine sampled
        at sixteen phases.
      - unit tests of the table; sndr_model and model_agreement
-   * - 29
+   * - 39
      - In simulation the logic's reset acts on an edge, so outputs stay unknown while pd is high
        from time zero. In silicon the reset is a level.
      - low
      - None in the logic. The reset test raises pd from an unknown value, and the model's
        driver waits for ready.
      - logic_reset
-   * - 30
+   * - 40
      - The routed logic draws 72 uW at 16 MHz, most of it clock power of its 51 flip-flops,
        against the plan's 5 uW for the clock gate and buffers.
      - low

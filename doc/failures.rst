@@ -195,3 +195,40 @@ Logic and flow
   gave the logic and the clock gate, so the pd bench reads 4.5 uA against its 2 uA. About 3.0 uA
   is the static leakage of its 241 cells at 95 C and 0.35 uA the running clock at the clock
   gate. Not mended yet: the logic's supply must be switched off in power-down.
+
+Run time
+--------
+
+- **A whole CI run took about 740 CPU minutes** (commit 2acf0de, 6312 s on 8 cores of one host,
+  close to CI's 120-minute limit, and 3338 s on another). On the host of this work the same
+  commit, on a clean clone, took 3431 s and 367.6 CPU minutes (/usr/bin/time around .ci/run),
+  205 of them in the offset bench's 30 samples (6.6 to 7.1 minutes each). The attempts on the
+  offset bench, each ten mismatch samples at tt with signoff sim outside CI unless it says
+  otherwise:
+
+  1. Two windows in place of three, in the first two conversions after ready, the whole run at
+     reltol = 1e-5: 7.1 CPU minutes a sample against 11 for the landed deck, both on the host
+     of an earlier session with more runs than cores. Every trim code as before; trimmed
+     offsets within 0.052 mV of the landed deck's.
+  2. The same deck at reltol = 1e-4 throughout: 4.2 CPU minutes a sample on that host, but
+     sample 7 found trim code 40 in place of 41 (trimmed -0.44 mV in place of +0.59 mV). The
+     last trim comparisons sit within a fraction of a step of the threshold, where the solver
+     decides at 1e-4.
+  3. reltol = 1e-4 up to bias_ready and in the windows, 1e-5 in the trim search only: 2.7 CPU
+     minutes a sample on this host, but sample 8 stalled in its first window (time step too
+     small at 2.109 us). A window's last comparisons sit within microvolts of the threshold.
+  4. reltol = 1e-4 up to bias_ready and 1e-5 from there on, which the bench now runs: 3.8 CPU
+     minutes a sample at tt on this host, and in the CI run of commit 0e89eb4 4.3 minutes a
+     sample from the run folders over the three corners, every trim code of the 30 samples as
+     before. Three of its 60 offsets, all at ss, moved by 0.11 to 0.12 mV, more than the
+     search's 0.1 mV; the README's run-time section gives the comparison.
+  5. The same with the windows one conversion later, to see whether the bias still settles in
+     the first conversion after ready: at ss, seven samples, every figure within 0.03 mV of
+     attempt 4's, at 5.9 to 6.2 CPU minutes a sample against 4.1 for attempt 4 at ss, so the
+     windows stay in the first two conversions.
+
+- **The macro's end-of-run stop never fired.** The deck was to stop once its counter of valid
+  pulses read six, on a node that the save list left out, and ngspice's ``stop when`` reads
+  only saved vectors, so the run went on to its bound of 12 us (10.2 to 10.5 CPU minutes at
+  each corner against 7.6 to 8.4 for the 9.6 us of the landed deck). The node is saved now,
+  and the run stops 45 ns after the sixth code (6.9 CPU minutes at tt).

@@ -34,15 +34,15 @@ ngspice with every analog block as transistors and the control logic as its RTL 
 | power from vdd and vref at 1 MS/s | 30.6 uW | at most 100 uW | macro, extracted array |
 | power-down release to first valid code | 2.25 us | at most 5 us (3 us stretch) | macro, extracted array |
 | trim code found at wake-up | 41 | | macro, extracted array |
-| comparator offset after trim, 10 mismatch samples | -0.39 to 0.60 mV | within 2 mV | offset, extracted array, CI run of commit b78a18f |
-| comparator offset at code 32, 10 mismatch samples | -12.7 to -8.1 mV | reported | offset, extracted array, CI run of commit b78a18f |
+| comparator offset after trim, 10 mismatch samples | -0.41 to 0.59 mV | within 2 mV | offset, extracted array, CI run of commit 0e89eb4 |
+| comparator offset at code 32, 10 mismatch samples | -12.7 to -8.1 mV | reported | offset, extracted array, CI run of commit 0e89eb4 |
 | trim steps 31 to 32, 32 to 33, 0 to 1 | 1.06, 1.03, 1.06 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
 | comparator decision time at 0.25 mV | 6.2 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 117 uV rms | 200 uV (project row) | comparator, schematic |
 | bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
-| bias ready, 10 mismatch samples, tt, ss, ff | 0.48 to 0.81, 1.00 to 1.19, 0.26 to 0.67 us | at most 1.5 us (project row) | startup, schematic, CI run of commit b78a18f |
+| bias ready, 10 mismatch samples, tt, ss, ff | 0.48 to 0.81, 1.00 to 1.19, 0.26 to 0.67 us | at most 1.5 us (project row) | startup, schematic, CI runs of commits b78a18f and 0e89eb4 |
 | bias current error when ready rises | 0.002 %, 0.002 % | at most 5 % | startup, schematic |
-| power-down current, with the logic as the kit's cells, ff, 1.32 V, 95 C | 4.52 uA (CI run of commit b78a18f), of which 3.34 uA the logic's cells, missed | at most 2 uA | pd, extracted array |
+| power-down current, with the logic as the kit's cells, ff, 1.32 V, 95 C | 4.52 uA (CI runs of commits b78a18f and 0e89eb4), of which 3.34 uA the logic's cells, missed | at most 2 uA | pd, extracted array |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
 | top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
@@ -70,7 +70,10 @@ search opens the same switch, so it removes that rise with the comparator's own 
 CI runs of commits dabe12a and b78a18f the trimmed offset over ten samples lay from -0.39 to
 +0.60 mV at tt (half step 0.52 mV, mean +0.11 mV) and from -0.46 to +0.71 mV at ff (half step
 0.65 mV, mean +0.21 mV), but at ss nine of ten samples were positive, from -0.10 to +0.39 mV
-against a half step of 0.32 mV (mean +0.15 mV). The item stands in signoff/pending.
+against a half step of 0.32 mV (mean +0.15 mV). The CI run of commit 0e89eb4, whose windows sit
+in the first two conversions after ready, gave -0.41 to +0.59 mV at tt (mean +0.10 mV), -0.43
+to +0.73 mV at ff (mean +0.22 mV) and +0.01 to +0.39 mV at ss, all ten positive (mean +0.15
+mV). The item stands in signoff/pending.
 
 The planted trim fault (each trim bank on the other integrating node) makes the comparator
 bench print negative trim steps at all three corners (-1.06, -0.65 and -1.34 mV from code 31
@@ -133,16 +136,72 @@ at tt, ss and ff with 1 ns as with 0.1 ns, and power within 0.2%. About 70% of i
 fall in the few ns after each clock edge, where the comparator regenerates, the logic's outputs
 switch and the array settles, and 85% of its time goes into loading the matrix. One macro run
 at tt took 10 minutes of wall time while other simulations shared the machine.
-A full CI run on a clean clone took 54 minutes (3230 s, commit c964963) on 8 cores, above the
-30-minute aim (signoff/pending). The 30 offset samples on the extracted array take most of it,
-and the model and agreement benches (each with its own comparator and sampler runs, and the
-agreement with a whole macro run), the pd bench with the logic's 241 cells (about 9 minutes at
-ff) and the array fault's extraction came on top of the 35 minutes of commit 14bac8d.
 
-The offset bench runs at reltol = 1e-5 (doc/failures.rst) and spends about 85% of its time
-loading the transistor models, about 5.6 us for each transistor at each iteration. Each trim
-bit's unit switches are therefore one transistor of 2^b unit fingers, which draws its mismatch
-from the same area, and the netlist holds 396 transistors in place of 510. One offset sample
+At its end .ci/run prints the wall time and the CPU minutes of the whole run (the user and
+system time of every process it waited for), the CPU minutes over two as an estimate of a run
+held to two cores, and the minutes of each bench summed over its run folders
+(scripts/ci_minutes.py: each simulation from its deck or command line to the end of its log,
+one thread each). Where more simulations ran than cores, that table counts their wall time,
+which exceeds their CPU time.
+
+| runs of | count | minutes, CI run of 2acf0de | minutes, CI run of 0e89eb4 |
+|---|---|---|---|
+| offset, 10 samples at each corner | 30 | 204.7 | 128.3 |
+| agreement: macro, comparator, sampler and capacitance decks | 3 | 41.1 | 70.3 (39.5 CPU) |
+| model: comparator, sampler and capacitance decks, draws, tones | 3 | 19.0 | 41.8 (21.4 CPU) |
+| startup, nominal and 10 samples at each corner | 33 | 36.7 | 25.3 |
+| macro | 3 | 21.5 | 19.9 |
+| pd, ff | 1 | 11.0 | 11.9 (7.8 CPU) |
+| comparator, sampler, flow, logic, the array's configuration | 11 | 13.5 | 15.1 |
+| planted faults | 7 | 25.6 | 25.3 |
+| total of the table | 91 | 373.0 | 338.1 |
+| whole run: wall time on 8 cores | | 3431 s | 2412 s |
+| whole run: CPU minutes | | 367.6 | 277.8 |
+| two cores, an estimate (CPU minutes over two) | | 184 minutes | 139 minutes |
+
+Both runs were on a clean clone with an empty HOME, on the same 8-core host, with nothing else
+running; the run of 2acf0de was timed with /usr/bin/time, since its .ci/run printed only its
+wall time. The CPU figures in brackets were sampled with ps every 5 s during the run of 0e89eb4
+(a script of the session, not kept): the model and agreement benches run their decks side by
+side, so in that run more simulations than cores ran at once and their decks' wall time was
+about twice their CPU time. The run of 0e89eb4 takes 76% of the CPU minutes of 2acf0de on the
+same host, not half. The third review measured 2acf0de at about 740 CPU minutes and 6312 s on a
+slower host, where 0e89eb4 would then take about 560 CPU minutes, and a run held to two cores
+there about 280 minutes, past CI's 120. ci_time stays in signoff/pending with these figures.
+
+The cuts, each with every row, sample count, corner and planted fault as before:
+- The offset bench finds the threshold in the first two conversions after ready (the logic's
+  code, then code 32), counted from the first clock edge after ready, and leaves out the third
+  window (the LSB-flipped code), whose step the comparator bench holds at every corner. It runs
+  the bias cell's start at reltol = 1e-4 and the trim search and the windows at 1e-5: 4.3
+  minutes a sample in place of 6.8 (run folders of the two CI runs). doc/failures.rst has the
+  five attempts.
+- The startup bench runs 4 us in place of 6 us and averages its final current from 3.5 to 4 us.
+- The pd bench runs 2 us in place of 3 us and averages from 1 to 2 us, sixteen clock cycles.
+- The macro bench stops 45 ns after the sixth valid code, at about 7.5 us in place of 9.6 us.
+- The model and agreement benches run their block decks side by side, and the agreement its
+  whole-macro run beside them, one thread each. This shortens the longest chain of the run and
+  saves no CPU time.
+
+Every figure that a row reads was compared, run folder by run folder, between the CI runs of
+2acf0de and 0e89eb4 on the same host. The model, agreement, comparator, sampler, flow and
+logic figures are the same at every corner, and the macro's codes, trim codes and wake times
+too, with its power within 0.001 uW. pd_current moved from 4.5165 to 4.5169 uA, and one startup
+figure moved (ss sample 2, current error at ready, 0.08331 to 0.08330%). Every one of the
+30 offset samples found the same trim code. The trimmed offsets moved by at most 0.052 mV at tt
+(sample 2), 0.112 mV at ss (sample 8, -0.099 to +0.012 mV) and 0.043 mV at ff (sample 6), the
+untrimmed by at most 0.007 mV at tt, 0.117 mV at ss (sample 5) and 0.006 mV at ff. Three of
+the 60 offsets, all at ss, thus moved by more than 0.1 mV, the bench's own bound on a finished
+search. Windows one conversion later gave the new figures within 0.03 mV at ss (seven samples,
+signoff sim outside CI), so the move is not the bias cell still settling after ready. The
+landed bench's windows changed the trim code 100 ns before their search, where the new second
+window has 310 ns, and its ten comparisons could fall in two conversions; which of the two
+moved the figures was not separated by a run.
+
+The offset bench's trim search and windows run at reltol = 1e-5 (doc/failures.rst). The bench
+spends about 85% of its time loading the transistor models, about 5.6 us for each transistor
+at each iteration. Each trim bit's unit switches are therefore one transistor of 2^b unit
+fingers, which draws its mismatch from the same area, and the netlist holds 396 transistors in place of 510. One offset sample
 at tt (sample 1, four runs on the machine) then took 8.0 minutes in place of 9.8, and one
 macro run at tt 7.6 minutes, with the same six codes, trim code 41, wake time 2.25 us and
 30.6 uW. Trials on the same offset sample gave no further gain worth its cost: reltol = 1e-4

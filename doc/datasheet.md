@@ -56,9 +56,9 @@ and cold, fast and hot at 1.08 V, passives against transistors), outside the sig
 ## Electrical characteristics
 
 Every figure below comes from one sign-off run on a clean clone, the CI run of commit
-b78a18f, unless its row names another run. The CI run of commit c964963, whose only change to
-a circuit or bench was the comparator bench's pd wire, gave the same figures (the comparator's
-decision time within 0.001 ns). The source column says whether a figure comes
+0e89eb4, unless its row names another run. The CI runs of commits b78a18f, c964963 and 2acf0de
+gave the same figures but the comparator offsets, which the offset bench then found in windows
+at fixed times; the README's run-time section compares them. The source column says whether a figure comes
 from the model, the schematic or the extracted layout. The array is drawn, so every
 transistor-level bench that holds it simulates its extracted netlist, with the other blocks
 on their schematics and the control logic as its RTL under ngspice's d_cosim. The model is the
@@ -78,8 +78,8 @@ extracted array and the block schematics.
 | codes for the centres of 1002, 21, 769, 254, 513 and 510 | as ideal | as ideal | as ideal | within 32 LSB | macro, extracted array |
 | offset and gain error of the end-point line through the six codes | 0 LSB, 0 %FS | 0 LSB, 0 %FS | 0 LSB, 0 %FS | reported | macro, extracted array |
 | largest code difference, model against transistors, at the six inputs | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | agreement, extracted array |
-| comparator offset after the trim search, 10 mismatch samples a corner | -0.46 mV (ff) | -0.39 to +0.60 mV | +0.71 mV (ff) | within 2 mV | offset, extracted array |
-| comparator offset at trim code 32, 10 mismatch samples a corner | -16.1 mV (ff) | -12.7 to -8.1 mV | -5.6 mV (ss) | reported | offset, extracted array |
+| comparator offset after the trim search, 10 mismatch samples a corner | -0.43 mV (ff) | -0.41 to +0.59 mV | +0.73 mV (ff) | within 2 mV | offset, extracted array |
+| comparator offset at trim code 32, 10 mismatch samples a corner | -16.1 mV (ff) | -12.7 to -8.1 mV | -5.7 mV (ss) | reported | offset, extracted array |
 | trim code found at wake-up, without mismatch | 41 (tt) | 41 | 43 (ss) | | macro, extracted array |
 | trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.63 mV (ss) | 1.03 to 1.06 mV | 1.34 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
 | comparator noise, an estimate from .noise | 80 uV rms (ss) | 117 uV rms | 142 uV rms (ff) | at most 200 uV rms | comparator, schematic |
