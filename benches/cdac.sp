@@ -18,18 +18,18 @@ rpd pd_src pd 200
 xbias pd vbp bias_ready vdd 0 bias
 
 * CONTROLS
-* dac_en and d9 are set as at the sampling instant; dac_ok rises at 20 ns through a real source
+* dac_off and d9 are set as at the sampling instant; dac_ok rises at 20 ns through a real source
 vclk clk_src 0 {vdd}
 rclk clk_src clk 200
-venable enable_src 0 {vdd}
-renable enable_src dac_en 200
+venable enable_src 0 0
+renable enable_src dac_off 200
 vmsb msb_src 0 {vdd}
 rmsb msb_src d9 200
 vok ok_src 0 pwl(0 0 20n 0 20.5n {vdd})
 rok ok_src dac_ok 200
 
 * ARRAY AND COMPARATOR
-xdut top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 d9 dac_en dac_ok vref vdd 0 cdac
+xdut top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 d9 dac_off dac_ok vref vdd 0 cdac
 * comparator in reset (clk high) with its trim at zero, as through the clock-high half
 xcomp top vcm clk vdd 0 0 0 0 0 0 0 vbp comp vdd 0 comparator
 xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vbp comp 0 wires

@@ -76,14 +76,15 @@ bt0 t0 0 v = v(trim0) * (1 - v(win_b))
 
 * BLOCKS
 xbias pd vbp bias_ready vdd 0 bias
-xsampler vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw dac_ok vdd 0 sampler
+xsampler vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw_open dac_ok vdd 0 sampler
 * The array's DAC inputs are held low, so its bottom plates stay grounded at every decision and
 * the top plate keeps the charge left by the top-plate switch.
-xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 0 dac_en dac_ok vref vdd 0 cdac
+xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 0 dac_off dac_ok vref vdd 0 cdac
 xcomp top comp_ref clk comp_en t0 t1 t2 t3 t4 t5 half vbp comp vdd 0 comparator
-xcontrol clk pd bias_ready comp track topsw dac_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 comp_en
+xsupply pd bias_ready bias_ready_logic vdd_logic rail_ok vdd 0 logic_supply
+xcontrol clk pd bias_ready_logic comp track topsw_open dac_off d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 comp_en
 + trim0 trim1 trim2 trim3 trim4 trim5 half data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
-+ valid ready vdd 0 control
++ valid ready vdd_logic vdd 0 control
 xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vbp comp 0 wires
 
 * DECISION MONITOR

@@ -1,12 +1,18 @@
 HurryWake power-down current with the clock running
 .option num_threads=1
-.include $ROOT/spice/control.sp
+.include $ROOT/spice/control_cells.sp
 .include $ROOT/spice/wires.sp
-.include $ROOT/spice/hurrywake.sp
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl_cosim.vvp"]
 
-* SUPPLY, REFERENCES AND CLOCK
-vsupply vdd 0 {vdd}
+* The macro's blocks as spice/hurrywake.sp joins them, each part on its own supply source so that
+* its current is read apart: the analog blocks, logic_supply, and the logic's cells behind it.
+* signoff drops the include of the kit's cells and supplies them itself.
+.include $ROOT/build/logic/sar_ctrl_cells.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES, REFERENCES AND CLOCK
+vanalog vdd 0 {vdd}
+vsupply_logic vdd_supply 0 {vdd}
+vcells vdd_logic vdd_cells 0
 vref_source vref_src 0 {vref}
 rref vref_src vref 10
 cref vref 0 100p
@@ -23,38 +29,43 @@ vin_source vin_src 0 {vref}
 rin vin_src vin 500
 cin vin 0 1p
 
-xdut vdd 0 vref vcm vin clk pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
-+ valid ready trim5 trim4 trim3 trim2 trim1 trim0 hurrywake
-
-* LOGIC CELLS
-* d_cosim draws no supply current, so the synthesised logic (make logic-netlist, the flow's
-* synthesis) sits beside it as the kit's cells, in power-down: the running clock, pd high,
-* bias_ready low (the bias cell is off) and comp low, its outputs unloaded. signoff drops the
-* include of the kit's cells and supplies them itself. vlogic carries the cells' supply current,
-* which vsupply also delivers.
-.include $ROOT/build/logic/sar_ctrl_cells.sp
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-vlogic vdd vdd_logic 0
-xlogic clk pd 0 0 lg_track lg_topsw lg_dac_en lg_dac9 lg_dac8 lg_dac7 lg_dac6 lg_dac5 lg_dac4
-+ lg_dac3 lg_dac2 lg_dac1 lg_dac0 lg_comp_en lg_trim5 lg_trim4 lg_trim3 lg_trim2 lg_trim1 lg_trim0
-+ lg_data9 lg_data8 lg_data7 lg_data6 lg_data5 lg_data4 lg_data3 lg_data2 lg_data1 lg_data0
-+ lg_valid lg_ready vdd_logic 0 sar_ctrl_cells
+* MACRO
+xbias pd vbp bias_ready vdd 0 bias
+xsupply pd bias_ready bias_ready_logic vdd_logic rail_ok vdd_supply 0 logic_supply
+xsampler vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw_open dac_ok vdd 0 sampler
+xcdac top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dac_off dac_ok vref vdd 0 cdac
+xcomp top vcm clk comp_en trim0 trim1 trim2 trim3 trim4 trim5 half vbp comp vdd 0 comparator
+xcontrol clk pd bias_ready_logic comp track topsw_open dac_off d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 comp_en
++ trim0 trim1 trim2 trim3 trim4 trim5 half data0 data1 data2 data3 data4 data5 data6 data7 data8 data9
++ valid ready vdd_cells vdd 0 control
+xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vbp comp 0 wires
 
 .tran 2n 2u
 
 .control
 set num_threads=1
-save i(vsupply) i(vref_source) i(vlogic) v(ready)
+save i(vanalog) i(vsupply_logic) i(vcells) i(vref_source) v(vdd_logic) @n.xsupply.xheader.nsg13_lv_pmos[ids]
 run
 
-* Averaged from 1 us to 2 us, sixteen clock cycles, once the bias cell's clamps have settled;
-* the supply current includes the logic cells'.
-meas tran supply_current avg i(vsupply) from=1u to=2u
+* Averaged from 1 us to 2 us, sixteen clock cycles, once the bias cell's clamps have settled.
+* The header's current is its channel's; the rest of logic_supply is its supply current less it.
+meas tran analog_current avg i(vanalog) from=1u to=2u
 meas tran reference_current avg i(vref_source) from=1u to=2u
-meas tran logic_current avg i(vlogic) from=1u to=2u
-let current_ua = -(supply_current + reference_current) * 1e6
-let logic_current_ua = logic_current * 1e6
+meas tran supply_block_current avg i(vsupply_logic) from=1u to=2u
+meas tran cells_current avg i(vcells) from=1u to=2u
+meas tran header_current avg @n.xsupply.xheader.nsg13_lv_pmos[ids] from=1u to=2u
+meas tran rail_mv max v(vdd_logic) from=1u to=2u
+let current_ua = -(analog_current + reference_current + supply_block_current) * 1e6
+let analog_current_ua = -(analog_current + reference_current) * 1e6
+let header_current_ua = abs(header_current) * 1e6
+let supply_rest_ua = -supply_block_current * 1e6 - header_current_ua
+let cells_current_ua = cells_current * 1e6
+let rail_mv = rail_mv * 1e3
 echo "current_ua = $&current_ua"
-echo "logic_current_ua = $&logic_current_ua"
+echo "analog_current_ua = $&analog_current_ua"
+echo "header_current_ua = $&header_current_ua"
+echo "supply_rest_ua = $&supply_rest_ua"
+echo "cells_current_ua = $&cells_current_ua"
+echo "rail_mv = $&rail_mv"
 .endc
 .end

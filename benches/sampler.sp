@@ -33,17 +33,17 @@ xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * at 20 ns from a reset array, the sampling instant with the MSB trial is at
 * 270 ns, the array reset at 332.5 ns and track again at 395 ns.
 vtrack track_n 0 pwl(0 {vdd} 20n {vdd} 20.5n 0 270n 0 270.5n {vdd} 395n {vdd} 395.5n 0)
-vtopsw topsw_n 0 pwl(0 0 270n 0 270.5n {vdd} 332.5n {vdd} 333n 0)
-vdac_en dac_en_n 0 pwl(0 0 20n 0 20.5n {vdd} 270n {vdd} 270.5n 0 395n 0 395.5n {vdd})
+vtopsw topsw_open_n 0 pwl(0 {vdd} 270n {vdd} 270.5n 0 332.5n 0 333n {vdd})
+vdac_off dac_off_n 0 pwl(0 {vdd} 20n {vdd} 20.5n 0 270n 0 270.5n {vdd} 395n {vdd} 395.5n 0)
 vmsb msb_n 0 pwl(0 {vdd} 270n {vdd} 270.5n 0 332.5n 0 333n {vdd})
 xlogic_track track_n track vdd 0 logic_out
-xlogic_topsw topsw_n topsw vdd 0 logic_out
-xlogic_dac_en dac_en_n dac_en vdd 0 logic_out
+xlogic_topsw topsw_open_n topsw_open vdd 0 logic_out
+xlogic_dac_off dac_off_n dac_off vdd 0 logic_out
 xlogic_msb msb_n d9 vdd 0 logic_out
 
 * SAMPLER AND ARRAY
-xdut vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw dac_ok vdd_sampler 0 sampler
-xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 d9 dac_en dac_ok vref vdd 0 cdac
+xdut vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw_open dac_ok vdd_sampler 0 sampler
+xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 d9 dac_off dac_ok vref vdd 0 cdac
 xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vbp comp 0 wires
 * comparator in reset with its trim at zero, as the top plate sees it through track and sampling
 xbias 0 vbp bias_ready vdd 0 bias
@@ -52,7 +52,7 @@ xcomp top vcm vdd 0 0 0 0 0 0 0 0 vbp comp vdd 0 comparator
 * OFF-CURRENT
 * A second sampler, open, with its top plate held at 0 V and vcm at 0.5 V, as
 * during the MSB decision of a 98% input.
-xopen 0 vcm top_open 0 0 0 0 0 0 0 0 0 0 0 0 0 dac_ok_open vdd 0 sampler
+xopen 0 vcm top_open 0 0 0 0 0 0 0 0 0 0 0 0 vdd dac_ok_open vdd 0 sampler
 vtop_open top_open 0 0
 
 * The operating point at ss does not converge from zero without these hints.
@@ -115,7 +115,7 @@ let ref_gap_off_ns = (t_ref9_on - max(t_gn_off, t_gp_off))*1e9
 print ref_gap_off_ns
 
 * PEDESTAL OF THE TOP-PLATE SWITCH
-* top plate against vcm before topsw rises and once the switch is off, while the TGs still hold
+* top plate against vcm before topsw_open rises and once the switch is off, while the TGs still hold
 * the bottom plates
 meas tran top_closed find top_offset at=269n >> measures.txt
 meas tran top_opened find top_offset at=$&t_gn_start >> measures.txt

@@ -11,13 +11,13 @@ module power_tb;
     logic pd = 1'b1;
     logic bias_ready = 1'b0;
     logic comp = 1'b0;
-    wire  track, topsw, dac_en, comp_en, valid, ready;
+    wire  track, topsw_open, dac_off, comp_en, valid, ready;
     wire  [9:0] dac, data;
     wire  [5:0] trim;
 
     sar_ctrl dut (
         .clk(clk), .pd(pd), .bias_ready(bias_ready), .comp(comp),
-        .track(track), .topsw(topsw), .dac_en(dac_en), .dac(dac), .comp_en(comp_en),
+        .track(track), .topsw_open(topsw_open), .dac_off(dac_off), .dac(dac), .comp_en(comp_en),
         .trim(trim), .data(data), .valid(valid), .ready(ready)
     );
 

@@ -135,7 +135,7 @@ module hurrywake_model (
 
     // CONTROL LOGIC
     logic       comp;
-    logic       track, topsw, dac_en, comp_en;
+    logic       track, topsw_open, dac_off, comp_en;
     logic [9:0] dac;
 
     sar_ctrl control (
@@ -144,8 +144,8 @@ module hurrywake_model (
         .bias_ready (bias_ready),
         .comp       (comp),
         .track      (track),
-        .topsw      (topsw),
-        .dac_en     (dac_en),
+        .topsw_open (topsw_open),
+        .dac_off    (dac_off),
         .dac        (dac),
         .comp_en    (comp_en),
         .trim       (trim),
@@ -204,7 +204,7 @@ module hurrywake_model (
         return pedestal_mv[point] + fraction * (pedestal_mv[point + 1] - pedestal_mv[point]);
     endfunction
 
-    always @(negedge topsw) begin
+    always @(posedge topsw_open) begin
         if (tracking_before_edge) begin
             real level, error_mv;
             level = vin;
@@ -222,7 +222,7 @@ module hurrywake_model (
     // charge conservation over the bottom plates, the termination unit at ground
     function automatic real top_mv();
         real dac_ff;
-        if (topsw) return 0.0;
+        if (!topsw_open) return 0.0;
         dac_ff = 0.0;
         for (int plate = 0; plate < 10; plate++) if (dac[plate]) dac_ff += plate_ff[plate];
         return 1000.0 * (vref * dac_ff - sample * sum_ff) / total_ff;

@@ -35,15 +35,15 @@ xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * sampled voltages while they are read 40 ns after the sampling instant, and then ground
 * the plates as the array reset does.
 vtrack track_n 0 pulse({vdd} 0 1125n 0.5n 0.5n 249.5n 1000n)
-vtopsw topsw_n 0 pulse(0 {vdd} 375n 0.5n 0.5n 687n 1000n)
-vdac_en dac_en_n 0 pulse(0 {vdd} 1125n 0.5n 0.5n 374.5n 1000n)
+vtopsw topsw_open_n 0 pulse({vdd} 0 375n 0.5n 0.5n 687n 1000n)
+vdac_off dac_off_n 0 pulse({vdd} 0 1125n 0.5n 0.5n 374.5n 1000n)
 xlogic_track track_n track vdd 0 logic_out
-xlogic_topsw topsw_n topsw vdd 0 logic_out
-xlogic_dac_en dac_en_n dac_en vdd 0 logic_out
+xlogic_topsw topsw_open_n topsw_open vdd 0 logic_out
+xlogic_dac_off dac_off_n dac_off vdd 0 logic_out
 
 * SAMPLER AND ARRAY
-xdut vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw dac_ok vdd 0 sampler
-xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 0 dac_en dac_ok vref vdd 0 cdac
+xdut vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw_open dac_ok vdd 0 sampler
+xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 0 dac_off dac_ok vref vdd 0 cdac
 xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vbp comp 0 wires
 * comparator in reset with its trim at zero, as the top plate sees it
 xbias 0 vbp bias_ready vdd 0 bias

@@ -7,8 +7,8 @@ module sar_ctrl (
     input  logic       bias_ready,
     input  logic       comp,        // 1: top plate above vcm
     output logic       track,       // bottom-plate TGs on
-    output logic       topsw,       // top-plate switch closed
-    output logic       dac_en,
+    output logic       topsw_open,  // top-plate switch open
+    output logic       dac_off,     // reference switches released
     output logic [9:0] dac,
     output logic       comp_en,
     output logic [5:0] trim,
@@ -50,20 +50,22 @@ module sar_ctrl (
     logic [3:0] cycle;
     logic [9:0] result;
 
+    // Every output resets to 0, the level that the clamped logic rail gives in power-down, so
+    // trim is loaded with its mid code in IDLE rather than in reset.
     always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= IDLE;
-            cycle     <= 4'd0;
-            result    <= 10'd0;
-            track     <= 1'b0;
-            topsw     <= 1'b1;
-            dac_en    <= 1'b1;
-            dac       <= 10'd0;
-            comp_en   <= 1'b0;
-            trim      <= TRIM_MID;
-            data      <= 10'd0;
-            valid     <= 1'b0;
-            ready     <= 1'b0;
+            state      <= IDLE;
+            cycle      <= 4'd0;
+            result     <= 10'd0;
+            track      <= 1'b0;
+            topsw_open <= 1'b0;
+            dac_off    <= 1'b0;
+            dac        <= 10'd0;
+            comp_en    <= 1'b0;
+            trim       <= 6'd0;
+            data       <= 10'd0;
+            valid      <= 1'b0;
+            ready      <= 1'b0;
         end else begin
             cycle <= cycle + 4'd1;
 
@@ -71,9 +73,10 @@ module sar_ctrl (
                 // The top-plate switch opens once, as at sampling, so its
                 // charge injection is trimmed out with the comparator offset.
                 IDLE: begin
-                    state <= TRIM;
-                    cycle <= 4'd1;
-                    topsw <= 1'b0;
+                    state      <= TRIM;
+                    cycle      <= 4'd1;
+                    topsw_open <= 1'b1;
+                    trim       <= TRIM_MID;
                 end
 
                 // cycle 1 settles, cycles 2 to 7 decide trim bits 5 to 0
@@ -90,10 +93,10 @@ module sar_ctrl (
                             state     <= CONVERT;
                             cycle     <= 4'd0;
                             comp_en   <= 1'b0;
-                            ready     <= 1'b1;
-                            topsw     <= 1'b1;
-                            track     <= 1'b1;
-                            dac_en    <= 1'b0;
+                            ready      <= 1'b1;
+                            topsw_open <= 1'b0;
+                            track      <= 1'b1;
+                            dac_off    <= 1'b1;
                         end
                     end
                 end
@@ -103,9 +106,9 @@ module sar_ctrl (
 
                     // sampling instant: the sampler opens the top plate first
                     if (cycle == 4'd3) begin
-                        track   <= 1'b0;
-                        topsw   <= 1'b0;
-                        dac_en  <= 1'b1;
+                        track      <= 1'b0;
+                        topsw_open <= 1'b1;
+                        dac_off    <= 1'b0;
                         result  <= 10'b10_0000_0000;
                         dac     <= 10'b10_0000_0000;
                         comp_en <= 1'b1;
@@ -131,13 +134,13 @@ module sar_ctrl (
 
                     // array reset: bottom plates to ground, top plate to vcm
                     if (cycle == 4'd14) begin
-                        topsw <= 1'b1;
-                        dac   <= 10'd0;
+                        topsw_open <= 1'b0;
+                        dac        <= 10'd0;
                     end
 
                     if (cycle == 4'd15) begin
-                        track  <= 1'b1;
-                        dac_en <= 1'b0;
+                        track   <= 1'b1;
+                        dac_off <= 1'b1;
                     end
                 end
 

@@ -4,10 +4,10 @@
 module sar_ctrl_cosim (
     // d_cosim hangs with more than 32 output bits, so the vector is held at 32
     input  logic [3:0]  in_bits,    // {comp, bias_ready, pd, clk}
-    output logic [31:0] out_bits    // {ready, valid, data, trim, comp_en, dac, dac_en, topsw, track}
+    output logic [31:0] out_bits    // {ready, valid, data, trim, comp_en, dac, dac_off, topsw_open, track}
 );
 
-    logic       track, topsw, dac_en, comp_en, valid, ready;
+    logic       track, topsw_open, dac_off, comp_en, valid, ready;
     logic [9:0] dac, data;
     logic [5:0] trim;
 
@@ -17,8 +17,8 @@ module sar_ctrl_cosim (
         .bias_ready (in_bits[2]),
         .comp       (in_bits[3]),
         .track      (track),
-        .topsw      (topsw),
-        .dac_en     (dac_en),
+        .topsw_open (topsw_open),
+        .dac_off    (dac_off),
         .dac        (dac),
         .comp_en    (comp_en),
         .trim       (trim),
@@ -27,6 +27,6 @@ module sar_ctrl_cosim (
         .ready      (ready)
     );
 
-    assign out_bits = {ready, valid, data, trim, comp_en, dac, dac_en, topsw, track};
+    assign out_bits = {ready, valid, data, trim, comp_en, dac, dac_off, topsw_open, track};
 
 endmodule

@@ -321,7 +321,7 @@ def main(path, placement=schematic.PLACEMENT):
 
     plate_tracks = [("plate", "Metal3"), ("gp", "Metal2"), ("gpm", "Metal2"), ("gnm", "Metal2"),
                     ("code", "Metal3"), ("en", "Metal3"), ("en_b", "Metal3"), ("gn", "Metal2")]
-    enable_tracks = [("en_b", "Metal2"), ("en_mid", "Metal2"), ("dac_en", "Metal3"),
+    enable_tracks = [("en_b", "Metal2"), ("en_mid", "Metal2"), ("dac_on", "Metal2"), ("dac_off", "Metal3"),
                      ("dac_ok", "Metal3"), ("en", "Metal2")]
 
     x_start = -1.0 - 8 * SLOT
@@ -364,7 +364,7 @@ def main(path, placement=schematic.PLACEMENT):
     band = {"rows": rows, "tracks": enable_tracks, "devices": devices, "columns": columns}
     reach = draw_band(drawing, band, spines, x_start, x_right, vref_x)
     draw_tracks(drawing, enable_tracks, rows, reach, {"en": spines["en"], "en_b": spines["en_b"]})
-    for net in ("dac_en", "dac_ok"):
+    for net in ("dac_off", "dac_ok"):
         drawing.label("Metal3", net, min(reach[net]), rows["tracks"][net])
     spine_bottom = rows["rail_b"][0]
 

@@ -143,6 +143,7 @@ def main():
         "drc_violations": flow_figures.drc_markers(text(lyrdb)),
         "lvs_errors": flow_figures.lvs_errors(text(lvsdb), text(lvs_log)),
         "power_uw": flow_figures.total_power_uw(power),
+        "input_antenna_cells": flow_figures.input_antenna_cells(text(netlist)),
     }
     print(f"flow: slack over the {' and '.join(CORNERS)} corners with a 5% derate; "
           f"power at the typical corner ({POWER_LIB.stem}), 16 MHz, converting at 1 MS/s")

@@ -94,3 +94,30 @@ def unannotated_pins(report):
     if len(found) != 1 or not re.search(r"(?m)^vcd\s+\d+\s*$", report or ""):
         raise FigureMissing("no activity annotation report")
     return int(found[0])
+
+
+def input_antenna_cells(netlist, top="sar_ctrl", nets=("clk", "pd", "bias_ready", "comp")):
+    """Antenna diode cells of the routed netlist that sit on the named inputs of top.
+
+    Those inputs stay driven from always-on nodes while the logic's rail is clamped, and a diode
+    cell's P+ junction to the rail would conduct from them.
+    """
+    text = re.sub(r"/\*.*?\*/|\(\*.*?\*\)", " ", netlist or "", flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    module = re.search(rf"\bmodule\s+{top}\s*\((.*?)\);(.*?)\bendmodule\b", text, re.S)
+    if not module:
+        raise FigureMissing(f"the netlist holds no module {top}")
+    body = module[2]
+    inputs = set()
+    for names in re.findall(r"\binput\s+(?:\[\d+:\d+\]\s*)?([^;]+);", body):
+        inputs.update(name.strip() for name in names.split(","))
+    missing = [net for net in nets if net not in inputs]
+    if missing:
+        raise FigureMissing(f"{top} declares no input {', '.join(missing)}")
+    count = 0
+    for cell, pins in re.findall(r"(?m)^\s*(sg13g2_antenna\w*)\s+\S+\s*\((.*?)\)\s*;", body, re.S):
+        connected = re.findall(r"\.\w+\s*\(\s*\\?([^\s()]+)\s*\)", pins)
+        if not connected:
+            raise FigureMissing(f"an instance of {cell} has no readable pin")
+        count += sum(1 for net in connected if net in nets)
+    return count

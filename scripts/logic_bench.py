@@ -16,6 +16,8 @@ GROUP = re.compile(r"^group (\w+): (\d+) checks, (\d+) failed$")
 FAILED = re.compile(r"^failed checks: (\d+)$")
 POINT = re.compile(r"^point (\w+): (\d+) unknown of (\d+) bits$")
 UNKNOWN = re.compile(r"^unknown output bits: (\d+)$")
+RESET_POINT = re.compile(r"^reset point (\w+): (\d+) not 0 of (\d+) bits$")
+RAISED = re.compile(r"^output bits not 0 in reset: (\d+)$")
 
 
 class BenchError(Exception):
@@ -98,6 +100,42 @@ def read_reset_summary(text):
     return total
 
 
+def read_reset_levels(text):
+    """Output bits that are not 0 at the reset test's points in reset, with the total that closes them."""
+    points = {}
+    total = None
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("reset point"):
+            match = RESET_POINT.match(line)
+            if not match:
+                raise BenchError(f"reset test: unreadable reset point line: {line}")
+            name, raised, bits = match.group(1), int(match.group(2)), int(match.group(3))
+            if total is not None:
+                raise BenchError(f"reset test: reset point {name} after the total")
+            if name in points:
+                raise BenchError(f"reset test: reset point {name} printed twice")
+            if bits != OUTPUT_BITS:
+                raise BenchError(f"reset test: reset point {name} read {bits} output bits, not {OUTPUT_BITS}")
+            if raised > bits:
+                raise BenchError(f"reset test: reset point {name} has {raised} of {bits} bits not 0")
+            points[name] = raised
+        elif line.startswith("output bits not 0"):
+            match = RAISED.match(line)
+            if not match:
+                raise BenchError(f"reset test: unreadable total: {line}")
+            if total is not None:
+                raise BenchError("reset test: total of bits not 0 printed twice")
+            total = int(match.group(1))
+    if total is None:
+        raise BenchError("reset test: no total of bits not 0 in reset, so the test did not finish")
+    if not points:
+        raise BenchError("reset test: no point was taken in reset")
+    if total != sum(points.values()):
+        raise BenchError(f"reset test: total {total} is not the sum {sum(points.values())} of its reset points")
+    return total
+
+
 # SIMULATION
 def rtl_sources(root=ROOT):
     sources = sorted(path for path in glob.glob(os.path.join(root, "rtl", "*.sv"))
@@ -134,7 +172,7 @@ def simulate(name, top, sources, folder):
 
 
 def worrying_point(line):
-    match = POINT.match(line.strip())
+    match = POINT.match(line.strip()) or RESET_POINT.match(line.strip())
     return bool(match) and int(match.group(2)) > 0
 
 
@@ -143,14 +181,15 @@ def main():
     os.makedirs(folder, exist_ok=True)
     benches = [
         ("logic_tb", [os.path.join(ROOT, "model", "hurrywake_model.sv"), os.path.join(ROOT, "verif", "logic_tb.sv")],
-         read_logic_summary, "bench_failures"),
-        ("reset_tb", [os.path.join(ROOT, "verif", "reset_tb.sv")], read_reset_summary, "reset_unknown_outputs"),
+         [(read_logic_summary, "bench_failures")]),
+        ("reset_tb", [os.path.join(ROOT, "verif", "reset_tb.sv")],
+         [(read_reset_summary, "reset_unknown_outputs"), (read_reset_levels, "reset_raised_outputs")]),
     ]
     failed = False
-    for top, sources, reader, figure in benches:
+    for top, sources, figures in benches:
         try:
             output = simulate(top, top, sources + rtl_sources(), folder)
-            value = reader(output)
+            values = [(figure, reader(output)) for reader, figure in figures]
         except BenchError as error:
             print(f"logic_bench: {error}", file=sys.stderr)
             failed = True
@@ -158,7 +197,8 @@ def main():
         for line in output.splitlines():
             if line.startswith(("FAIL", "group", "failed checks")) or worrying_point(line):
                 print(line)
-        print(f"{figure} = {value}")
+        for figure, value in values:
+            print(f"{figure} = {value}")
     return 1 if failed else 0
 
 

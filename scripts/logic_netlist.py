@@ -13,7 +13,7 @@ import flow  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PORTS = ["clk", "pd", "bias_ready", "comp", "track", "topsw", "dac_en", "dac[9:0]", "comp_en", "trim[5:0]",
+PORTS = ["clk", "pd", "bias_ready", "comp", "track", "topsw_open", "dac_off", "dac[9:0]", "comp_en", "trim[5:0]",
          "data[9:0]", "valid", "ready"]
 SUPPLIES = ("VDD", "VSS")
 

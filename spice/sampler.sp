@@ -1,18 +1,17 @@
-.subckt sampler vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw dac_ok vdd vss
+.subckt sampler vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt track topsw_open dac_ok vdd vss
 
 * INPUT BUFFERS
 xtr1 track_b track vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum input load
 xtr2 track_b track vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ twice the NMOS for mobility
 xtr3 trk track_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ fans out to three gates
 xtr4 trk track_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ twice the NMOS
-xts1 topsw_b topsw vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives two inverters
-xts2 topsw_b topsw vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the NMOS
 
 * TOP-PLATE SWITCH DRIVE
-xtn1 tng topsw_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ small NMOS and well switches
-xtn2 tng topsw_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the NMOS
-xtc1 topsw_c topsw_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ fan-out of 4 to the driver
-xtc2 topsw_c topsw_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the NMOS
+* topsw_open is 0 on the logic's clamped rail in power-down, which closes the switch
+xtn1 tng topsw_open vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ small NMOS and well switches
+xtn2 tng topsw_open vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the NMOS
+xtc1 topsw_c topsw_open vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ fan-out of 4 to the driver
+xtc2 topsw_c topsw_open vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the NMOS
 xtp1 tpg topsw_c vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives the 150 um PMOS
 xtp2 tpg topsw_c vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ twice the NMOS
 
@@ -36,7 +35,7 @@ xso3 top_on tng_low vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1
 xso4 top_on tpg vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum, logic only
 
 * TRACK DELAY
-* Holds the TGs on when track falls while topsw stays high, as on entering
+* Holds the TGs on when track falls while the top-plate switch stays closed, as on entering
 * power-down. At the sampling instant top_on falls well before it.
 xd1n trk_d1 trk vss vss sg13_lv_nmos w=0.3u l=1.0u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long L, about 0.45 ns a stage
 xd1p trk_d1 trk vdd vdd sg13_lv_pmos w=0.6u l=1.0u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ twice the NMOS

@@ -188,3 +188,36 @@ class Power(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class InputAntennas(unittest.TestCase):
+    CASES = os.path.join(os.path.dirname(__file__), "cases", "flow_netlist")
+
+    def count(self, name):
+        with open(os.path.join(self.CASES, name)) as handle:
+            return flow_figures.input_antenna_cells(handle.read())
+
+    def test_diode_on_an_internal_net_is_not_counted(self):
+        self.assertEqual(self.count("clean.v"), 0)
+
+    def test_diode_on_clk(self):
+        self.assertEqual(self.count("antenna_on_clk.v"), 1)
+
+    def test_diodes_on_pd_and_on_comp_over_several_lines(self):
+        self.assertEqual(self.count("antenna_on_pd_and_comp.v"), 2)
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(FigureMissing):
+            self.count("no_comp_input.v")
+
+    def test_other_module_fails(self):
+        with self.assertRaises(FigureMissing):
+            self.count("other_top.v")
+
+    def test_unnamed_pin_fails(self):
+        with self.assertRaises(FigureMissing):
+            self.count("unnamed_pin.v")
+
+    def test_empty_netlist_fails(self):
+        with self.assertRaises(FigureMissing):
+            flow_figures.input_antenna_cells("")

@@ -30,6 +30,18 @@ def reset_text(unknown=None, total=None, bits=32):
     return "\n".join(lines) + "\n"
 
 
+def reset_level_text(raised=None, total=None, bits=32):
+    raised = raised or {}
+    lines = []
+    for name in ("pd_inputs_unknown", "bias_low_clock_running", "pd_again"):
+        lines.append(f"point {name}: 0 unknown of {bits} bits")
+        lines.append(f"reset point {name}: {raised.get(name, 0)} not 0 of {bits} bits")
+    lines.append("point release_cycle_1: 0 unknown of 32 bits")
+    lines.append("unknown output bits: 0")
+    lines.append(f"output bits not 0 in reset: {sum(raised.values()) if total is None else total}")
+    return "\n".join(lines) + "\n"
+
+
 class LogicSummary(unittest.TestCase):
     def test_clean_run_is_zero(self):
         self.assertEqual(logic_bench.read_logic_summary(logic_text()), 0)
@@ -118,6 +130,39 @@ class ResetSummary(unittest.TestCase):
         text = reset_text().replace("point pd_again: 0 unknown", "point pd_again: ? unknown")
         with self.assertRaises(BenchError):
             logic_bench.read_reset_summary(text)
+
+
+class ResetLevels(unittest.TestCase):
+    def test_clean_run_is_zero(self):
+        self.assertEqual(logic_bench.read_reset_levels(reset_level_text()), 0)
+
+    def test_raised_bits_of_several_points_add_up(self):
+        text = reset_level_text({"pd_again": 1, "bias_low_clock_running": 7})
+        self.assertEqual(logic_bench.read_reset_levels(text), 8)
+
+    def test_total_that_drops_a_point_fails(self):
+        with self.assertRaises(BenchError):
+            logic_bench.read_reset_levels(reset_level_text({"pd_again": 1, "pd_inputs_unknown": 2}, total=2))
+
+    def test_missing_total_fails(self):
+        text = reset_level_text().replace("output bits not 0 in reset: 0\n", "")
+        with self.assertRaises(BenchError):
+            logic_bench.read_reset_levels(text)
+
+    def test_no_reset_points_fails(self):
+        with self.assertRaises(BenchError):
+            logic_bench.read_reset_levels(reset_text() + "output bits not 0 in reset: 0\n")
+
+    def test_garbled_reset_point_fails(self):
+        text = reset_level_text().replace("reset point pd_again: 0 not 0", "reset point pd_again: x not 0")
+        with self.assertRaises(BenchError):
+            logic_bench.read_reset_levels(text)
+
+    def test_unknown_counts_are_not_taken_for_levels(self):
+        text = reset_level_text().replace("point release_cycle_1: 0 unknown", "point release_cycle_1: 5 unknown")
+        text = text.replace("unknown output bits: 0", "unknown output bits: 5")
+        self.assertEqual(logic_bench.read_reset_levels(text), 0)
+        self.assertEqual(logic_bench.read_reset_summary(text), 5)
 
 
 class Simulation(unittest.TestCase):

@@ -6,7 +6,7 @@ module logic_tb;
     localparam real PERIOD_NS = 62.5;
     localparam int  CODES = 1024;
     localparam int  TRIM_CODES = 64;
-    localparam int  RESET_TRIM = 32;
+    localparam int  MID_TRIM = 32;
     localparam int  RAMP_STEPS = 4117;          // -2.875 LSB to 1026.125 LSB in quarter-LSB steps
     localparam int  SEARCH_CYCLES = 7;          // switch open to ready, after the idle cycle
     localparam int  FIRST_VALID = 15;           // falling edges with ready high, the first valid's included
@@ -102,7 +102,7 @@ module logic_tb;
     real     sampled_v = 0.0;
     bit      sample_pending = 1'b0;
     realtime track_fall = 0.0, track_rise = 0.0;
-    realtime topsw_fall = 0.0, topsw_rise = 0.0;
+    realtime topsw_opened = 0.0, topsw_closed = 0.0;
     realtime data_change = 0.0, valid_rise = 0.0;
 
     always @(negedge model.track) begin
@@ -112,8 +112,8 @@ module logic_tb;
     end
 
     always @(posedge model.track) track_rise = $realtime;
-    always @(negedge model.topsw) topsw_fall = $realtime;
-    always @(posedge model.topsw) topsw_rise = $realtime;
+    always @(posedge model.topsw_open) topsw_opened = $realtime;
+    always @(negedge model.topsw_open) topsw_closed = $realtime;
     always @(data) data_change = $realtime;
     always @(posedge valid) valid_rise = $realtime;
 
@@ -194,21 +194,21 @@ module logic_tb;
 
             // top-plate switch against the TGs
             if (phase <= 3) begin
-                if (!check(TOP_PLATE_SWITCH, model.track === 1'b1 && model.topsw === 1'b1))
-                    report(TOP_PLATE_SWITCH, $sformatf("tracking cycle %0d with track %b and topsw %b", phase,
-                                                       model.track, model.topsw));
+                if (!check(TOP_PLATE_SWITCH, model.track === 1'b1 && model.topsw_open === 1'b0))
+                    report(TOP_PLATE_SWITCH, $sformatf("tracking cycle %0d with track %b and topsw_open %b", phase,
+                                                       model.track, model.topsw_open));
             end else if (phase <= 13) begin
-                if (!check(TOP_PLATE_SWITCH, model.track === 1'b0 && model.topsw === 1'b0))
-                    report(TOP_PLATE_SWITCH, $sformatf("decision %0d with track %b and topsw %b", phase - 4,
-                                                       model.track, model.topsw));
-                if (phase == 4 && !check(TOP_PLATE_SWITCH, topsw_fall <= track_fall && topsw_fall > topsw_rise
+                if (!check(TOP_PLATE_SWITCH, model.track === 1'b0 && model.topsw_open === 1'b1))
+                    report(TOP_PLATE_SWITCH, $sformatf("decision %0d with track %b and topsw_open %b", phase - 4,
+                                                       model.track, model.topsw_open));
+                if (phase == 4 && !check(TOP_PLATE_SWITCH, topsw_opened <= track_fall && topsw_opened > topsw_closed
                                                            && track_fall > track_rise))
-                    report(TOP_PLATE_SWITCH, $sformatf("sampling with topsw falling at %0.3f ns and track at %0.3f ns",
-                                                       topsw_fall, track_fall));
+                    report(TOP_PLATE_SWITCH, $sformatf("sampling with topsw_open rising at %0.3f ns and track falling at %0.3f ns",
+                                                       topsw_opened, track_fall));
             end else if (phase == 15) begin
-                if (!check(TOP_PLATE_SWITCH, model.track === 1'b0 && model.topsw === 1'b1 && model.dac === 10'd0))
-                    report(TOP_PLATE_SWITCH, $sformatf("array reset with track %b, topsw %b and dac %0d",
-                                                       model.track, model.topsw, model.dac));
+                if (!check(TOP_PLATE_SWITCH, model.track === 1'b0 && model.topsw_open === 1'b0 && model.dac === 10'd0))
+                    report(TOP_PLATE_SWITCH, $sformatf("array reset with track %b, topsw_open %b and dac %0d",
+                                                       model.track, model.topsw_open, model.dac));
             end
         end else begin
             valid_width = 0;
@@ -226,15 +226,16 @@ module logic_tb;
     end
 
     // RESET VALUES
+    // Every output is 0 in reset, the level of the logic's clamped rail in power-down.
     task automatic expect_reset_values(input int group, input string when);
-        if (!check(group, ready === 1'b0 && valid === 1'b0 && data === 10'd0 && trim === 6'(RESET_TRIM)
-                          && model.track === 1'b0 && model.dac_en === 1'b1 && model.dac === 10'd0
+        if (!check(group, ready === 1'b0 && valid === 1'b0 && data === 10'd0 && trim === 6'd0
+                          && model.track === 1'b0 && model.dac_off === 1'b0 && model.dac === 10'd0
                           && model.comp_en === 1'b0))
-            report(group, $sformatf("%s: ready %b, valid %b, data %0d, trim %0d, track %b, dac_en %b, dac %0d, comp_en %b",
-                                    when, ready, valid, data, trim, model.track, model.dac_en, model.dac,
+            report(group, $sformatf("%s: ready %b, valid %b, data %0d, trim %0d, track %b, dac_off %b, dac %0d, comp_en %b",
+                                    when, ready, valid, data, trim, model.track, model.dac_off, model.dac,
                                     model.comp_en));
-        if (!check(TOP_PLATE_SWITCH, model.topsw === 1'b1))
-            report(TOP_PLATE_SWITCH, $sformatf("%s: topsw %b after reset", when, model.topsw));
+        if (!check(TOP_PLATE_SWITCH, model.topsw_open === 1'b0))
+            report(TOP_PLATE_SWITCH, $sformatf("%s: topsw_open %b after reset", when, model.topsw_open));
     endtask
 
     // WAITS
@@ -256,7 +257,7 @@ module logic_tb;
         started = 1'b0;
         for (int cycle = 0; cycle < WAKE_LIMIT; cycle++) begin
             @(negedge clk);
-            if (model.topsw === 1'b0 && ready === 1'b0) begin
+            if (model.topsw_open === 1'b1 && ready === 1'b0) begin
                 started = 1'b1;
                 return;
             end
@@ -275,14 +276,14 @@ module logic_tb;
         await_search_start(group, when, started);
         if (!started) return;
 
-        if (!check(group, trim === 6'(RESET_TRIM)))
+        if (!check(group, trim === 6'(MID_TRIM)))
             report(group, $sformatf("%s: trim search starts from code %0d", when, trim));
         searched = 0;
         while (ready !== 1'b1 && searched < SEARCH_LIMIT) begin
             searched++;
-            if (!check(TOP_PLATE_SWITCH, model.topsw === 1'b0 && model.track === 1'b0))
-                report(TOP_PLATE_SWITCH, $sformatf("%s: trim search with topsw %b and track %b", when,
-                                                   model.topsw, model.track));
+            if (!check(TOP_PLATE_SWITCH, model.topsw_open === 1'b1 && model.track === 1'b0))
+                report(TOP_PLATE_SWITCH, $sformatf("%s: trim search with topsw_open %b and track %b", when,
+                                                   model.topsw_open, model.track));
             @(negedge clk);
         end
         if (!check(group, ready === 1'b1 && searched == SEARCH_CYCLES))
@@ -309,10 +310,10 @@ module logic_tb;
     function automatic logic [5:0] searched_code(input real pedestal_mv, input real threshold_mv);
         logic [5:0] code;
         real        threshold;
-        code = 6'(RESET_TRIM);
+        code = 6'(MID_TRIM);
         for (int position = 5; position >= 0; position--) begin
             code[position] = 1'b1;
-            threshold = threshold_mv + (real'(code) - RESET_TRIM) * model.trim_step_mv - model.half_step_mv;
+            threshold = threshold_mv + (real'(code) - MID_TRIM) * model.trim_step_mv - model.half_step_mv;
             if (!(pedestal_mv > threshold)) code[position] = 1'b0;
         end
         return code;
@@ -340,11 +341,11 @@ module logic_tb;
         step = model.trim_step_mv;
         half = model.half_step_mv;
         offset = pedestal_mv - threshold_mv;
-        residual = offset - (real'(code) - RESET_TRIM) * step;
-        if (offset < -RESET_TRIM * step - half) begin
+        residual = offset - (real'(code) - MID_TRIM) * step;
+        if (offset < -MID_TRIM * step - half) begin
             if (!check(TRIM_SEARCH, code === 6'd0))
                 report(TRIM_SEARCH, $sformatf("offset %.2f mV below the range: trim %0d, expected 0", offset, code));
-        end else if (offset > (TRIM_CODES - 1 - RESET_TRIM) * step + half) begin
+        end else if (offset > (TRIM_CODES - 1 - MID_TRIM) * step + half) begin
             if (!check(TRIM_SEARCH, code === 6'd63))
                 report(TRIM_SEARCH, $sformatf("offset %.2f mV above the range: trim %0d, expected 63", offset, code));
         end else begin
@@ -401,7 +402,7 @@ module logic_tb;
         codes_on = 1'b1;
         code_group = RAMP_CODES;
         wake(RAMP_CODES, "ramp", code, done);
-        if (!check(RAMP_CODES, done && code === 6'(RESET_TRIM)))
+        if (!check(RAMP_CODES, done && code === 6'(MID_TRIM)))
             report(RAMP_CODES, $sformatf("trim %0d before the ramp", code));
         if (done) begin
             for (int step = 1; step < RAMP_STEPS; step++) begin
@@ -421,8 +422,8 @@ module logic_tb;
         for (int index = 0; index <= 200; index++) trim_case((4.0 * index - 400.0) / 10.0, 0.0);
         boundaries = '{0, 1, 32, 63, 64};
         foreach (boundaries[index]) begin
-            trim_case(boundaries[index] - RESET_TRIM - 0.5 - 0.05, 0.0);
-            trim_case(boundaries[index] - RESET_TRIM - 0.5 + 0.05, 0.0);
+            trim_case(boundaries[index] - MID_TRIM - 0.5 - 0.05, 0.0);
+            trim_case(boundaries[index] - MID_TRIM - 0.5 + 0.05, 0.0);
         end
         for (int index = 0; index <= 20; index++) trim_case(0.0, 4.0 * index - 40.0);
         for (int value = 0; value < TRIM_CODES; value++)
@@ -449,7 +450,7 @@ module logic_tb;
         end
         sample_pending = 1'b0;
         wake(PD_RESET, "wake after a conversion", code, done);
-        if (!check(PD_RESET, done && code === 6'(RESET_TRIM)))
+        if (!check(PD_RESET, done && code === 6'(MID_TRIM)))
             report(PD_RESET, $sformatf("trim %0d after the wake", code));
         if (done) convert_levels(PD_RESET);
 
@@ -463,9 +464,9 @@ module logic_tb;
         pd = 1'b0;
         await_search_start(PD_RESET, "wake for the interrupted search", seen);
         repeat (3) @(negedge clk);
-        if (!check(PD_RESET, ready === 1'b0 && model.topsw === 1'b0 && trim !== 6'(RESET_TRIM)))
-            report(PD_RESET, $sformatf("no search under way before pd: ready %b, topsw %b, trim %0d",
-                                       ready, model.topsw, trim));
+        if (!check(PD_RESET, ready === 1'b0 && model.topsw_open === 1'b1 && trim !== 6'(MID_TRIM)))
+            report(PD_RESET, $sformatf("no search under way before pd: ready %b, topsw_open %b, trim %0d",
+                                       ready, model.topsw_open, trim));
         @(posedge clk);
         #10.0 pd = 1'b1;
         #0.001 expect_reset_values(PD_RESET, "pd in the trim search");
@@ -476,7 +477,7 @@ module logic_tb;
         model.trim_pedestal_mv = 0.0;
         sample_pending = 1'b0;
         wake(PD_RESET, "wake after the trim search", code, done);
-        if (!check(PD_RESET, done && code === 6'(RESET_TRIM)))
+        if (!check(PD_RESET, done && code === 6'(MID_TRIM)))
             report(PD_RESET, $sformatf("trim %0d after the wake", code));
         if (done) convert_levels(PD_RESET);
 
@@ -498,7 +499,7 @@ module logic_tb;
         model.bias_ready = 1'b1;
         sample_pending = 1'b0;
         await_search(BIAS_RESET, "bias_ready back", code, done);
-        if (!check(BIAS_RESET, done && code === 6'(RESET_TRIM)))
+        if (!check(BIAS_RESET, done && code === 6'(MID_TRIM)))
             report(BIAS_RESET, $sformatf("trim %0d after bias_ready returns", code));
         if (done) convert_levels(BIAS_RESET);
         codes_on = 1'b0;

@@ -10,7 +10,7 @@ module reset_tb;
     // Driven alone, so that every input can be held unknown, which the model's own
     // comparator and bias process would not allow.
     logic       clk, pd, bias_ready, comp;
-    logic       track, topsw, dac_en, comp_en, valid, ready;
+    logic       track, topsw_open, dac_off, comp_en, valid, ready;
     logic [9:0] dac, data;
     logic [5:0] trim;
 
@@ -20,8 +20,8 @@ module reset_tb;
         .bias_ready (bias_ready),
         .comp       (comp),
         .track      (track),
-        .topsw      (topsw),
-        .dac_en     (dac_en),
+        .topsw_open (topsw_open),
+        .dac_off    (dac_off),
         .dac        (dac),
         .comp_en    (comp_en),
         .trim       (trim),
@@ -32,21 +32,30 @@ module reset_tb;
 
     int points = 0;
     int unknown_bits = 0;
+    int raised_bits = 0;
     int seed = COMP_SEED;
 
-    task automatic check_outputs(input string point);
+    // Points taken in reset also count every bit that is not 0, the level of the clamped rail.
+    task automatic check_outputs(input string point, input bit in_reset = 1'b0);
         logic [31:0] outputs;
-        int          unknown;
-        outputs = {track, topsw, dac_en, dac, comp_en, trim, data, valid, ready};
+        int          unknown, raised;
+        outputs = {track, topsw_open, dac_off, dac, comp_en, trim, data, valid, ready};
         unknown = 0;
-        for (int position = 0; position < $bits(outputs); position++)
+        raised = 0;
+        for (int position = 0; position < $bits(outputs); position++) begin
             if (outputs[position] !== 1'b0 && outputs[position] !== 1'b1) unknown++;
+            if (outputs[position] !== 1'b0) raised++;
+        end
         points++;
         unknown_bits += unknown;
         $display("point %s: %0d unknown of %0d bits", point, unknown, $bits(outputs));
-        if (unknown != 0)
-            $display("  track %b topsw %b dac_en %b dac %b comp_en %b trim %b data %b valid %b ready %b",
-                     track, topsw, dac_en, dac, comp_en, trim, data, valid, ready);
+        if (in_reset) begin
+            raised_bits += raised;
+            $display("reset point %s: %0d not 0 of %0d bits", point, raised, $bits(outputs));
+        end
+        if (unknown != 0 || (in_reset && raised != 0))
+            $display("  track %b topsw_open %b dac_off %b dac %b comp_en %b trim %b data %b valid %b ready %b",
+                     track, topsw_open, dac_off, dac, comp_en, trim, data, valid, ready);
     endtask
 
     // one clock cycle, ending with clk low
@@ -65,24 +74,24 @@ module reset_tb;
 
         // PD WITH THE OTHER INPUTS UNKNOWN
         pd = 1'b1;
-        #1.0 check_outputs("pd_inputs_unknown");
-        #100.0 check_outputs("pd_held_inputs_unknown");
+        #1.0 check_outputs("pd_inputs_unknown", 1'b1);
+        #100.0 check_outputs("pd_held_inputs_unknown", 1'b1);
         clk = 1'b0;
         repeat (4) tick();
-        check_outputs("pd_clock_running");
+        check_outputs("pd_clock_running", 1'b1);
         bias_ready = 1'b0;
         comp = 1'b0;
         repeat (2) tick();
-        check_outputs("pd_inputs_known");
+        check_outputs("pd_inputs_known", 1'b1);
 
         // BIAS_READY LOW WITH PD LOW
         // as in a supply ramp, with comp still unknown
         comp = 1'bx;
         pd = 1'b0;
         repeat (4) tick();
-        check_outputs("bias_low_clock_running");
+        check_outputs("bias_low_clock_running", 1'b1);
         clk = 1'bx;
-        #100.0 check_outputs("bias_low_clock_unknown");
+        #100.0 check_outputs("bias_low_clock_unknown", 1'b1);
         clk = 1'b0;
         #(PERIOD_NS / 2.0);
 
@@ -97,13 +106,14 @@ module reset_tb;
 
         // PD AGAIN WITH THE INPUTS UNKNOWN
         pd = 1'b1;
-        #1.0 check_outputs("pd_again");
+        #1.0 check_outputs("pd_again", 1'b1);
         clk = 1'bx;
         bias_ready = 1'bx;
         comp = 1'bx;
-        #100.0 check_outputs("pd_again_inputs_unknown");
+        #100.0 check_outputs("pd_again_inputs_unknown", 1'b1);
 
         $display("unknown output bits: %0d", unknown_bits);
+        $display("output bits not 0 in reset: %0d", raised_bits);
         $finish;
     end
 
