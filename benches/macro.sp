@@ -55,6 +55,10 @@ xdut vdd 0 vref vcm vin clk pd data9 data8 data7 data6 data5 data4 data3 data2 d
 
 .tran 1n 12u
 
+* make plots runs this bench with wake_plot=1 (signoff sim --at), which lands after this default
+.param wake_plot=0
+.csparam wake_plot={wake_plot}
+
 .control
 set num_threads=1
 save v(valid) v(ready) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
@@ -64,8 +68,10 @@ save v(valid) v(ready) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(d
 stop when v(done_late) > 0.9
 run
 
-* wake-up waveform for the datasheet's plot
-wrdata wake.txt v(ready) v(valid) v(xdut.top) v(vcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+* wake-up waveform for the datasheet's plot, 17 MB, only when the plot asks for it
+if wake_plot > 0.5
+  wrdata wake.txt v(ready) v(valid) v(xdut.top) v(vcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+end
 
 * WAKE
 meas tran t_first when v(valid)=0.6 rise=1

@@ -28,8 +28,8 @@ vbt bt 0 dc 0 ac 0
 
 * BLOCKS ON THE TOP PLATE
 * as in a decision: TGs and top-plate switch open, predrivers off, comparator in reset
-xsampler vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 dac_ok vdd 0 sampler
-xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 0 0 dac_ok vref vdd 0 cdac
+xsampler vin vcm top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 vdd dac_ok vdd 0 sampler
+xarray top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 0 0 0 0 0 0 0 0 0 vdd dac_ok vref vdd 0 cdac
 xwires top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vbp comp 0 wires
 xbias 0 vbp bias_ready vdd 0 bias
 xcomp top vcm vdd 0 0 0 0 0 0 0 0 vbp comp vdd 0 comparator

@@ -23,15 +23,21 @@ module hurrywake_model (
     real parasitic_ff = 1000.0;         // the rest of the top plate's capacitance
     real threshold_mv = 0.0;            // comparator threshold at trim code 32, half-step cap out
     real trim_step_mv = 1.0;
+    real trim_step_up_mv;               // above code 32; trim_step_mv unless given
     real half_step_mv = 0.5;
     real noise_mv = 0.0;                // estimate from .noise
+    real kick_mv = 0.0;                 // threshold shift with the input floating on the top plate
     real trim_pedestal_mv = 0.0;        // top plate opened over grounded bottom plates
+    real drift_mv_per_us = 0.0;         // top plate's drift while it floats
     localparam int POINTS = 16;
     int  error_points = 0;              // sampled error against vin, a table read at its levels
     real error_level [POINTS];
     real pedestal_mv [POINTS];          // error at zero slope
     real lag_ns [POINTS];               // lag behind the sampling instant
-    real first_extra_mv = 0.0;          // extra error of the first sample after wake-up
+    int  held_points = 0;               // sampled error of an input held at DC, at its levels
+    real held_level [POINTS];
+    real held_pedestal_mv [POINTS];
+    real first_extra_mv = 0.0;          // first sample after wake-up, beyond a held input's error
     real first_level = 0.98;            // input of that step
     real ready_delay_ns = 1000.0;       // bias start-up, not measured by the model bench
 
@@ -82,9 +88,12 @@ module hurrywake_model (
         void'($value$plusargs("parasitic_ff=%f", parasitic_ff));
         void'($value$plusargs("threshold_mv=%f", threshold_mv));
         void'($value$plusargs("trim_step_mv=%f", trim_step_mv));
+        if (!$value$plusargs("trim_step_up_mv=%f", trim_step_up_mv)) trim_step_up_mv = trim_step_mv;
         void'($value$plusargs("half_step_mv=%f", half_step_mv));
         void'($value$plusargs("noise_mv=%f", noise_mv));
+        void'($value$plusargs("kick_mv=%f", kick_mv));
         void'($value$plusargs("trim_pedestal_mv=%f", trim_pedestal_mv));
+        void'($value$plusargs("drift_mv_per_us=%f", drift_mv_per_us));
         void'($value$plusargs("first_extra_mv=%f", first_extra_mv));
         void'($value$plusargs("first_level=%f", first_level));
         void'($value$plusargs("ready_delay_ns=%f", ready_delay_ns));
@@ -112,6 +121,19 @@ module hurrywake_model (
             lag_ns[point] = value;
             if (point > 0 && error_level[point] <= error_level[point - 1])
                 $fatal(1, "hurrywake_model: error levels not rising at %0d", point);
+        end
+        void'($value$plusargs("held_points=%d", held_points));
+        if (held_points > POINTS) $fatal(1, "hurrywake_model: more than %0d held points", POINTS);
+        for (int point = 0; point < held_points; point++) begin
+            real value;
+            if (!$value$plusargs($sformatf("held_level%0d=%%f", point), value))
+                $fatal(1, "hurrywake_model: no held_level%0d", point);
+            held_level[point] = value;
+            if (!$value$plusargs($sformatf("held_pedestal%0d_mv=%%f", point), value))
+                $fatal(1, "hurrywake_model: no held_pedestal%0d_mv", point);
+            held_pedestal_mv[point] = value;
+            if (point > 0 && held_level[point] <= held_level[point - 1])
+                $fatal(1, "hurrywake_model: held levels not rising at %0d", point);
         end
         draw_array(1'b0);
     end
@@ -174,8 +196,12 @@ module hurrywake_model (
         time_last   = $realtime;
     end
 
+    function automatic bit input_held();
+        return $realtime - time_last > 10.0 || time_last - time_before > 10.0;
+    endfunction
+
     function automatic real slope_v_per_ns();
-        if ($realtime - time_last > 10.0 || time_last - time_before > 10.0) return 0.0;
+        if (input_held()) return 0.0;
         return (vin_last - vin_before) / (time_last - time_before);
     endfunction
 
@@ -183,7 +209,12 @@ module hurrywake_model (
     // The held charge is written as the input it stands for. The top-plate switch opens the
     // plate either over tracking TGs (a sample) or over bottom plates held at ground (the trim
     // search), and tracking is read before the clock edge that opens it.
+    // An input held at DC takes the error measured at DC. A moving input takes the sine's table,
+    // whose pedestal also carries the tracking error of the sine's curvature, which a DC input
+    // does not have (about 0.4 mV at either end of the full-scale 490 kHz tone, model bench's
+    // sampler and held decks at tt, extracted array).
     real sample;
+    realtime opened;                    // when the top plate last opened
     logic tracking_before_edge;
     logic first_after_wake;
 
@@ -204,11 +235,25 @@ module hurrywake_model (
         return pedestal_mv[point] + fraction * (pedestal_mv[point + 1] - pedestal_mv[point]);
     endfunction
 
+    // linear between the held levels, its end values beyond them
+    function automatic real held_value(input real level);
+        int last, point;
+        last = held_points - 1;
+        if (level <= held_level[0]) return held_pedestal_mv[0];
+        if (level >= held_level[last]) return held_pedestal_mv[last];
+        point = 0;
+        while (level > held_level[point + 1]) point++;
+        return held_pedestal_mv[point] + (level - held_level[point]) / (held_level[point + 1] - held_level[point])
+               * (held_pedestal_mv[point + 1] - held_pedestal_mv[point]);
+    endfunction
+
     always @(posedge topsw_open) begin
+        opened = $realtime;
         if (tracking_before_edge) begin
             real level, error_mv;
             level = vin;
-            error_mv = table_value(level, 1'b0) - table_value(level, 1'b1) * slope_v_per_ns() * 1000.0;
+            if (held_points > 0 && input_held()) error_mv = held_value(level);
+            else error_mv = table_value(level, 1'b0) - table_value(level, 1'b1) * slope_v_per_ns() * 1000.0;
             if (first_after_wake) error_mv += first_extra_mv * level / first_level;
             first_after_wake = 1'b0;
             sample = level + error_mv / 1000.0;
@@ -219,24 +264,29 @@ module hurrywake_model (
     end
 
     // TOP PLATE
-    // charge conservation over the bottom plates, the termination unit at ground
+    // charge conservation over the bottom plates, the termination unit at ground, and the
+    // drift since the plate opened
     function automatic real top_mv();
         real dac_ff;
         if (!topsw_open) return 0.0;
         dac_ff = 0.0;
         for (int plate = 0; plate < 10; plate++) if (dac[plate]) dac_ff += plate_ff[plate];
-        return 1000.0 * (vref * dac_ff - sample * sum_ff) / total_ff;
+        return 1000.0 * (vref * dac_ff - sample * sum_ff) / total_ff
+               + drift_mv_per_us * ($realtime - opened) / 1000.0;
     endfunction
 
     // COMPARATOR
     // evaluates while clk is low; comp = 1 when the top plate is above vcm plus the threshold
+    // The comparator's kick stays on the floating top plate through the evaluation, where the
+    // comparator bench's input is driven, so kick_mv moves the threshold that the bench found.
     real threshold_now_mv;
 
     always @(negedge clk or negedge comp_en) begin
         if (!comp_en) begin
             comp <= 1'b0;
         end else begin
-            threshold_now_mv = threshold_mv + (real'(trim) - 32.0) * trim_step_mv - (ready ? 0.0 : half_step_mv);
+            threshold_now_mv = threshold_mv + kick_mv - (ready ? 0.0 : half_step_mv)
+                             + (real'(trim) - 32.0) * (trim >= 32 ? trim_step_up_mv : trim_step_mv);
             comp <= top_mv() + noise_mv * noise_draw() > threshold_now_mv;
         end
     end

@@ -26,7 +26,7 @@ module model_tb;
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
     string mode, path;
-    int    out, draws, samples, tone_bin;
+    int    out, draws, samples, tone_bin, seed;
     real   amplitude, centre;
 
     // TONE SOURCE
@@ -51,8 +51,10 @@ module model_tb;
         if (out == 0) $fatal(1, "model_tb: cannot write %s", path);
 
         // One stream of draws from a fixed seed, since the first draws of neighbouring seeds are
-        // correlated in $dist_normal.
-        model.mismatch_seed = 1000;
+        // correlated in $dist_normal. A further stream for the spread of the DNL figure gives its
+        // own seed.
+        if (!$value$plusargs("mismatch_seed=%d", seed)) seed = 1000;
+        model.mismatch_seed = seed;
         model.noise_seed = 5000;
 
         // MISMATCH DRAWS

@@ -59,11 +59,16 @@ save v(top) v(vcm) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(b8) v(b9) v
 run
 
 * TRIM SEARCH
-* top plate against vcm at the last trim decision, 440 ns after it opened
+* top plate against vcm at the last trim decision, 440 ns after it opened, and at the first,
+* 93.75 ns after it opened, which give its drift while it floats
 meas tran trim_top find v(top) at=815n
 meas tran trim_vcm find v(vcm) at=815n
 let trim_pedestal_mv = (trim_top - trim_vcm)*1000
 echo "trim_pedestal_mv = $&trim_pedestal_mv"
+meas tran first_top find v(top) at=468.75n
+meas tran first_vcm find v(vcm) at=468.75n
+let trim_first_mv = (first_top - first_vcm)*1000
+echo "trim_first_mv = $&trim_first_mv"
 
 * SAMPLES
 let sample = 0

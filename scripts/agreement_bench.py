@@ -8,16 +8,23 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import macro_figures  # noqa: E402
 import model_bench  # noqa: E402
 
+LIMIT_LSB = 1                   # the model_agreement row
 
-def largest_difference(transistor_pairs, model_pairs):
-    """Largest code difference over the conversions; both lists must hold the same ideal codes."""
+
+def differences(transistor_pairs, model_pairs):
+    """The model's code less the transistors' at each conversion; both lists must hold the same ideal codes."""
     if len(transistor_pairs) != len(model_pairs) or not transistor_pairs:
         raise ValueError("the two runs hold different numbers of conversions")
     for (ideal_transistor, _), (ideal_model, _) in zip(transistor_pairs, model_pairs):
         if ideal_transistor != ideal_model:
             raise ValueError(f"ideal codes differ: {ideal_transistor} and {ideal_model}")
-    return max(abs(code_transistor - code_model)
-               for (_, code_transistor), (_, code_model) in zip(transistor_pairs, model_pairs))
+    return [code_model - code_transistor
+            for (_, code_transistor), (_, code_model) in zip(transistor_pairs, model_pairs)]
+
+
+def largest_difference(transistor_pairs, model_pairs):
+    """Largest code difference over the conversions, either sign."""
+    return max(abs(difference) for difference in differences(transistor_pairs, model_pairs))
 
 
 def main():
@@ -37,15 +44,19 @@ def main():
         model_pairs = macro_figures.read_codes(model_bench.run_model(binary, folder, "dc", args))
 
         transistor_pairs = macro_figures.read_codes(log)
-        difference = largest_difference(transistor_pairs, model_pairs)
+        signed = differences(transistor_pairs, model_pairs)
     except (model_bench.BenchError, ValueError, OSError, KeyError) as error:
         print(f"agreement_bench: {error}", file=sys.stderr)
         return 1
 
-    for index, ((_, transistor), (_, model)) in enumerate(zip(transistor_pairs, model_pairs), start=1):
+    for index, ((_, transistor), (_, model), difference) in enumerate(
+            zip(transistor_pairs, model_pairs, signed), start=1):
         print(f"transistor_code_{index} = {transistor}")
         print(f"model_code_{index} = {model}")
-    print(f"code_diff_lsb = {difference}")
+        print(f"code_diff_{index} = {difference}")
+    largest = largest_difference(transistor_pairs, model_pairs)
+    print(f"code_diff_lsb = {largest}")
+    print(f"margin_lsb = {LIMIT_LSB - largest}")
     return 0
 
 

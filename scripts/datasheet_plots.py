@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's plots from the files that a signoff run's model and macro benches left."""
+"""Writes the datasheet's plots from the files that a signoff run's model bench and a macro run left."""
 import argparse
+import glob
 import os
 import sys
 
@@ -69,9 +70,16 @@ def spectrum(runs, corner, out, source):
     plt.close(figure)
 
 
-def wake(runs, corner, out, source):
+def wake_file(folder):
+    """The one wake.txt under a macro bench's run folder (signoff names its folder by corner and --at)."""
+    found = sorted(glob.glob(os.path.join(folder, "*", "wake.txt")))
+    if len(found) != 1:
+        raise ValueError(f"{folder}: {len(found)} wake.txt files, where one macro run with wake_plot=1 writes one")
+    return found[0]
+
+
+def wake(path, corner, out, source):
     """Wake-up and trim search of the whole macro on transistors."""
-    path = os.path.join(runs, "macro", corner, "wake.txt")
     data = numpy.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * 10:
         raise ValueError(f"{path}: expected 10 time and value column pairs")
@@ -106,14 +114,18 @@ def wake(runs, corner, out, source):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", help="a signoff run's spec folder, e.g. build/signoff/hurrywake/spec")
+    parser.add_argument("--wake", required=True,
+                        help="the macro bench's folder of a run with wake_plot=1, e.g. build/plots/spec/macro")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--source", default="a signoff run", help="the run named in each plot's footnote")
+    parser.add_argument("--source", default="a signoff run", help="the run of the model plots' footnotes")
+    parser.add_argument("--wake-source", default="the macro run of make plots",
+                        help="the run of the wake-up plot's footnote")
     args = parser.parse_args()
     try:
         linearity(args.runs, args.corner, os.path.join(args.out, "model_linearity.png"), args.source)
         spectrum(args.runs, args.corner, os.path.join(args.out, "model_spectrum.png"), args.source)
-        wake(args.runs, args.corner, os.path.join(args.out, "macro_wake.png"), args.source)
+        wake(wake_file(args.wake), args.corner, os.path.join(args.out, "macro_wake.png"), args.wake_source)
     except (OSError, ValueError, IndexError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

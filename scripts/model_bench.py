@@ -28,6 +28,14 @@ TONE_BIN = 501                  # 489.3 kHz at 1 MS/s, coprime with 1024
 SAMPLER_TONE_HZ = 490e3
 SAMPLER_SINE_SAMPLES = 16
 SAMPLER_FIRST_LEVEL = 0.98
+SAMPLER_TRIM_READS_NS = (93.75, 440.0)  # the sampler deck's reads after the top plate opens
+HELD_LEVELS = (0.02, 0.5, 0.98)
+KICK_WINDOW_MV = 4.0            # the kickback deck's search at code 32, either side of zero
+KICK_UPPER_CODE = 40
+KICK_UPPER_WINDOW_MV = (4.0, 12.0)  # its search there, above the code-32 threshold
+KICK_STEPS = 8
+CMIM_AREA_FF_UM2 = 1.5          # the kit's cap_cmim
+CMIM_PERIMETER_FF_UM = 0.04
 
 
 class BenchError(Exception):
@@ -129,9 +137,15 @@ def array_units(netlist_text):
 
 def capacitances(folder, netlist_text):
     """Units, unit and plate capacitances at this corner, from the capacitance deck."""
-    units, (width, length) = array_units(netlist_text)
+    _, (width, length) = array_units(netlist_text)
     preamble = f".param unit_w={width:.4f}u unit_l={length:.4f}u"
     log = run_ngspice("capacitance", deck_text("model/capacitance.sp", preamble), folder)
+    return array_parameters(log, netlist_text)
+
+
+def array_parameters(log, netlist_text):
+    """The array's terms from the capacitance deck's log and the netlist that it ran on."""
+    units, (width, length) = array_units(netlist_text)
     names = ["unit_ff", "total_ff"] + [f"c_{plate}" for plate in PLATES]
     figures = read_figures(log, names, "capacitance")
     plate_ff = {plate: figures[f"c_{plate}"] for plate in PLATES}
@@ -139,6 +153,7 @@ def capacitances(folder, netlist_text):
     return {
         "units": units,
         "unit_area_um2": width * length,
+        "unit_size_um": (width, length),
         "unit_ff": figures["unit_ff"],
         "plate_ff": plate_ff,
         "sum_ff": sum_ff,
@@ -156,6 +171,35 @@ def comparator(log):
         "half_step_mv": figures["half_step_mv"],
         "noise_mv": figures["noise_uv_rms"] / 1000.0,
     }
+
+
+def top_plate_width_um(array):
+    """Side of a square MIM whose capacitance at this corner equals the top plate's, taking the
+    corner's MIM density from the measured unit."""
+    width, length = array["unit_size_um"]
+    nominal_unit_ff = CMIM_AREA_FF_UM2 * width * length + 2 * CMIM_PERIMETER_FF_UM * (width + length)
+    target = (array["sum_ff"] + array["parasitic_ff"]) * nominal_unit_ff / array["unit_ff"]
+    if not target > 0:
+        raise BenchError(f"no top-plate capacitance: {target} fF")
+    area, perimeter = CMIM_AREA_FF_UM2, 4 * CMIM_PERIMETER_FF_UM
+    return (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * target)) / (2 * area)
+
+
+def kick(log, threshold_mv):
+    """Threshold shift of the comparator with its input floating on the top plate, against the
+    comparator bench's threshold at code 32, and the trim step above code 32, from the floating
+    thresholds at codes 32 and 40."""
+    figures = read_figures(log, ["floating_offset_mv", "floating_offset_40_mv"], "kickback")
+    floating_mv, upper_mv = figures["floating_offset_mv"], figures["floating_offset_40_mv"]
+    step_mv = 2 * KICK_WINDOW_MV / 2 ** KICK_STEPS
+    if not -KICK_WINDOW_MV + step_mv < floating_mv < KICK_WINDOW_MV - step_mv:
+        raise BenchError(f"kickback: the search at code 32 ended at the edge of its window ({floating_mv:.3f} mV)")
+    low, high = KICK_UPPER_WINDOW_MV
+    rise_mv, step_mv = upper_mv - floating_mv, (high - low) / 2 ** KICK_STEPS
+    if not low + step_mv < rise_mv < high - step_mv:
+        raise BenchError(f"kickback: the search at code {KICK_UPPER_CODE} ended at the edge of its window "
+                         f"({rise_mv:.3f} mV above code 32)")
+    return {"kick_mv": floating_mv - threshold_mv, "trim_step_up_mv": rise_mv / (KICK_UPPER_CODE - 32)}
 
 
 # SAMPLER
@@ -219,46 +263,67 @@ def table_value(table, level, column):
     return table[-1][column]
 
 
-def sampler(log, array, vref):
-    """Top plate over grounded plates in the trim search, and the sampled error against vin."""
+def held_table(log, array):
+    """Sampled error of each DC input of the held deck, as rising (level, error mV)."""
+    held = sampled_inputs(read_samples(log, len(HELD_LEVELS), "held"), array)
+    return [(level, (value - level) * 1000.0) for level, value in zip(HELD_LEVELS, held)]
+
+
+def sampler(log, array, vref, held):
+    """Top plate over grounded plates in the trim search as it opens and its drift while it
+    floats, the sampled error against vin of the sine, and the extra error of the first sample
+    after wake-up beyond a held input's."""
     count = SAMPLER_SINE_SAMPLES + 1
-    figures = read_figures(log, ["trim_pedestal_mv"], "sampler")
-    held = sampled_inputs(read_samples(log, count, "sampler"), array)
+    figures = read_figures(log, ["trim_first_mv", "trim_pedestal_mv"], "sampler")
+    first_ns, last_ns = SAMPLER_TRIM_READS_NS
+    drift_mv_per_ns = (figures["trim_pedestal_mv"] - figures["trim_first_mv"]) / (last_ns - first_ns)
+    values = sampled_inputs(read_samples(log, count, "sampler"), array)
     references = sine_references(vref, SAMPLER_SINE_SAMPLES)
     levels = [level for level, _ in references]
     slopes = [slope for _, slope in references]
-    errors_mv = [(value - level) * 1000.0 for value, level in zip(held[1:], levels)]
+    errors_mv = [(value - level) * 1000.0 for value, level in zip(values[1:], levels)]
     table = error_table(levels, slopes, errors_mv)
     level = SAMPLER_FIRST_LEVEL
-    first_error_mv = (held[0] - level) * 1000.0
+    first_error_mv = (values[0] - level) * 1000.0
     return {
-        "trim_pedestal_mv": figures["trim_pedestal_mv"],
+        "trim_pedestal_mv": figures["trim_first_mv"] - drift_mv_per_ns * first_ns,
+        "drift_mv_per_us": drift_mv_per_ns * 1000.0,
         "error_table": table,
+        "held_table": held,
         "first_error_mv": first_error_mv,
-        "first_extra_mv": first_error_mv - table_value(table, level, 1),
+        "first_extra_mv": first_error_mv - table_value(held, level, 1),
         "first_level": level,
     }
 
 
 # MODEL RUNS
-def plusargs(parameters):
-    """The model's plusargs from the block runs."""
-    array, comparator_terms, sampler_terms = parameters["array"], parameters["comparator"], parameters["sampler"]
-    args = [f"+vref={parameters['vref']:.6g}",
-            f"+unit_ff={array['unit_ff']:.6f}",
+def array_plusargs(array):
+    """The model's plusargs of the array alone, which are all that its mismatch draws read."""
+    args = [f"+unit_ff={array['unit_ff']:.6f}",
             f"+unit_area_um2={array['unit_area_um2']:.6f}",
             f"+parasitic_ff={array['parasitic_ff']:.6f}"]
     for plate in PLATES:
         wiring = array["plate_ff"][plate] - array["units"][plate] * array["unit_ff"]
         args += [f"+units_{plate}={array['units'][plate]}", f"+wiring_{plate}={wiring:.6f}"]
-    for name in ("threshold_mv", "trim_step_mv", "half_step_mv", "noise_mv"):
+    return args
+
+
+def plusargs(parameters):
+    """The model's plusargs from the block runs."""
+    comparator_terms, sampler_terms = parameters["comparator"], parameters["sampler"]
+    args = [f"+vref={parameters['vref']:.6g}"] + array_plusargs(parameters["array"])
+    for name in ("threshold_mv", "trim_step_mv", "trim_step_up_mv", "half_step_mv", "noise_mv", "kick_mv"):
         args.append(f"+{name}={comparator_terms[name]:.6f}")
-    for name in ("trim_pedestal_mv", "first_extra_mv", "first_level"):
+    for name in ("trim_pedestal_mv", "drift_mv_per_us", "first_extra_mv", "first_level"):
         args.append(f"+{name}={sampler_terms[name]:.6f}")
     table = sampler_terms["error_table"]
     args.append(f"+error_points={len(table)}")
     for point, (level, pedestal, lag) in enumerate(table):
         args += [f"+error_level{point}={level:.6f}", f"+pedestal{point}_mv={pedestal:.6f}", f"+lag{point}_ns={lag:.6f}"]
+    held = sampler_terms["held_table"]
+    args.append(f"+held_points={len(held)}")
+    for point, (level, pedestal) in enumerate(held):
+        args += [f"+held_level{point}={level:.6f}", f"+held_pedestal{point}_mv={pedestal:.6f}"]
     return args
 
 
@@ -294,12 +359,19 @@ def block_parameters(folder, pool):
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     comparator_log = pool.submit(run_ngspice, "comparator", deck_text("benches/comparator.sp"), folder)
     sampler_log = pool.submit(run_ngspice, "sampler", deck_text("model/sampler.sp"), folder)
+    levels = " ".join(f"held_level{index}={level}" for index, level in enumerate(HELD_LEVELS))
+    held_log = pool.submit(run_ngspice, "held", deck_text("model/held.sp", f".param {levels}"), folder)
     array = capacitances(folder, netlist_text)
+    width = top_plate_width_um(array)
+    kick_deck = deck_text("model/kickback.sp", f".param top_w={width:.3f}u")
+    kick_log = pool.submit(run_ngspice, "kickback", kick_deck, folder)
+    comparator_terms = comparator(comparator_log.result())
+    comparator_terms.update(kick(kick_log.result(), comparator_terms["threshold_mv"]))
     return {
         "vref": vref,
         "array": array,
-        "comparator": comparator(comparator_log.result()),
-        "sampler": sampler(sampler_log.result(), array, vref),
+        "comparator": comparator_terms,
+        "sampler": sampler(sampler_log.result(), array, vref, held_table(held_log.result(), array)),
     }
 
 
@@ -312,7 +384,10 @@ def print_parameters(parameters):
     print(f"threshold_mv = {comparator_terms['threshold_mv']:.3f}")
     print(f"trim_step_mv = {comparator_terms['trim_step_mv']:.3f}")
     print(f"noise_uv_rms = {comparator_terms['noise_mv'] * 1000.0:.1f}")
+    print(f"trim_step_up_mv = {comparator_terms['trim_step_up_mv']:.3f}")
+    print(f"kick_mv = {comparator_terms['kick_mv']:.3f}")
     print(f"trim_pedestal_mv = {sampler_terms['trim_pedestal_mv']:.3f}")
+    print(f"drift_mv_per_us = {sampler_terms['drift_mv_per_us']:.4f}")
     print(f"first_error_mv = {sampler_terms['first_error_mv']:.3f}")
     pedestals = [pedestal for _, pedestal, _ in sampler_terms["error_table"]]
     lags = [lag for _, _, lag in sampler_terms["error_table"]]
@@ -320,6 +395,17 @@ def print_parameters(parameters):
     print(f"sampled_pedestal_max_mv = {max(pedestals):.3f}")
     print(f"sampled_lag_min_ns = {min(lags):.3f}")
     print(f"sampled_lag_max_ns = {max(lags):.3f}")
+    held = [pedestal for _, pedestal in sampler_terms["held_table"]]
+    print(f"held_pedestal_min_mv = {min(held):.3f}")
+    print(f"held_pedestal_max_mv = {max(held):.3f}")
+
+
+def worst_dnl_of_draws(text, vref):
+    """Worst-code |DNL| in LSB of each of the DNL_DRAWS draws that the model wrote."""
+    draws = adc_metrics.read_draws(text)
+    if len(draws) != DNL_DRAWS:
+        raise BenchError(f"{len(draws)} draws, not {DNL_DRAWS}")
+    return [abs(adc_metrics.worst_dnl(adc_metrics.transition_levels(caps, vref))[0]) for caps in draws]
 
 
 def main():
@@ -331,11 +417,8 @@ def main():
         args = plusargs(parameters)
         binary = build_model(folder)
 
-        draws = adc_metrics.read_draws(run_model(binary, folder, "draws", args + [f"+draws={DNL_DRAWS}"]))
-        if len(draws) != DNL_DRAWS:
-            raise BenchError(f"{len(draws)} draws, not {DNL_DRAWS}")
-        worst = [abs(adc_metrics.worst_dnl(adc_metrics.transition_levels(caps, parameters["vref"]))[0])
-                 for caps in draws]
+        draws_text = run_model(binary, folder, "draws", args + [f"+draws={DNL_DRAWS}"])
+        worst = worst_dnl_of_draws(draws_text, parameters["vref"])
 
         tones = adc_metrics.read_tones(run_model(binary, folder, "tone", args + [
             f"+draws={TONE_DRAWS}", f"+samples={TONE_SAMPLES}", f"+bin={TONE_BIN}"]))

@@ -35,6 +35,39 @@ def reference_sndr(noise_mv, samples=1024, tone_bin=501, seed=7):
     return adc_metrics.sndr_db(codes, tone_bin)
 
 
+def reference_dc(pedestal_mv=0.0, drift_mv_per_us=0.0, step_up_mv=1.0):
+    """Trim code and DC codes of the default model, a binary search for each, with the top plate
+    drifting from the instant it opens. The first trim decision comes 1.5 cycles after the top
+    plate opens, and the MSB decision half a cycle after the sampling instant."""
+    def step(code):
+        return step_up_mv if code >= 32 else 1.0
+    trim = 32
+    for decision, bit in enumerate(range(5, -1, -1)):
+        top_mv = pedestal_mv + drift_mv_per_us * (93.75 + 62.5 * decision) / 1000
+        if not top_mv > -0.5 + (trim - 32) * step(trim):
+            trim &= ~(1 << bit)
+        if bit:
+            trim |= 1 << (bit - 1)
+    threshold_mv = (trim - 32) * step(trim)
+    codes = []
+    for ideal in IDEAL:
+        level = (ideal + 0.5) / 1024
+        code = 0
+        for decision, bit in enumerate(range(9, -1, -1)):
+            trial = code | (1 << bit)
+            top_mv = ((trial / 1024 - level) * 1000 / TOP_OVER_PLATES
+                      + drift_mv_per_us * (31.25 + 62.5 * decision) / 1000)
+            if not top_mv > threshold_mv:
+                code = trial
+        codes.append(code)
+    return trim, codes
+
+
+def flat_held(pedestal_mv):
+    return ["+held_points=2", "+held_level0=0.2", f"+held_pedestal0_mv={pedestal_mv}",
+            "+held_level1=0.8", f"+held_pedestal1_mv={pedestal_mv}"]
+
+
 def flat_error(pedestal_mv):
     return ["+error_points=2", "+error_level0=0.2", f"+pedestal0_mv={pedestal_mv}", "+lag0_ns=0",
             "+error_level1=0.8", f"+pedestal1_mv={pedestal_mv}", "+lag1_ns=0"]
@@ -79,6 +112,70 @@ class ModelRuns(unittest.TestCase):
             level = (ideal + 0.5) / 1024
             self.assertEqual(code, math.floor(ideal + 0.5 + (-3 + 6 * level) / LSB_MV))
 
+    def test_held_input_takes_the_held_error(self):
+        # the sine's table says -3 mV and the held levels +3 mV, so DC codes move up by 3
+        pairs = macro_figures.read_codes(self.run_model("dc", *flat_error(-3.0), *flat_held(3.0)))
+        self.assertEqual([code for _, code in pairs], [code + 3 for code in IDEAL])
+
+    def test_held_error_read_between_its_levels(self):
+        args = ["+held_points=2", "+held_level0=0.0", "+held_pedestal0_mv=-3",
+                "+held_level1=1.0", "+held_pedestal1_mv=3"]
+        pairs = macro_figures.read_codes(self.run_model("dc", *args))
+        for ideal, code in pairs:
+            level = (ideal + 0.5) / 1024
+            self.assertEqual(code, math.floor(ideal + 0.5 + (-3 + 6 * level) / LSB_MV))
+
+    def test_moving_input_ignores_the_held_error(self):
+        # 50 mV of held error on a moving input would clip the full-scale tone
+        tones = adc_metrics.read_tones(self.run_model("tone", "+draws=1", *flat_held(50.0)))
+        self.assertGreater(adc_metrics.sndr_db(tones[0][1], tones[0][0]), 61.0)
+
+    def test_garbled_held_levels_fail(self):
+        for args in (["+held_points=2", "+held_level0=0.8", "+held_pedestal0_mv=1",
+                      "+held_level1=0.2", "+held_pedestal1_mv=1"],
+                     ["+held_points=2", "+held_level0=0.2", "+held_pedestal0_mv=1", "+held_level1=0.8"]):
+            with self.assertRaises(subprocess.CalledProcessError):
+                self.run_model("dc", *args)
+
+    def test_kick_is_trimmed_out(self):
+        # The trim search puts the threshold on the top plate, so a kick of -5 mV costs the same
+        # trim code as a 5 mV pedestal and leaves the codes ideal, where the pedestal moves them.
+        text = self.run_model("dc", "+kick_mv=-5")
+        self.assertIn("trim_code = 37\n", text)
+        self.assertEqual([code for _, code in macro_figures.read_codes(text)], IDEAL)
+        text = self.run_model("dc", "+kick_mv=-5", "+trim_pedestal_mv=5")
+        self.assertIn("trim_code = 42\n", text)
+        self.assertEqual([code for _, code in macro_figures.read_codes(text)], [code + 6 for code in IDEAL])
+
+    def test_kick_beyond_the_trim_range_moves_the_codes(self):
+        # trim code 0 takes the threshold 32 steps down, which leaves a kick of +40 mV 8 mV up
+        text = self.run_model("dc", "+kick_mv=40")
+        self.assertIn("trim_code = 0\n", text)
+        shift = math.floor(0.5 + 8.0 * TOP_OVER_PLATES / LSB_MV)
+        self.assertEqual(shift, 9)
+        self.assertEqual([code for _, code in macro_figures.read_codes(text)], [code + shift for code in IDEAL])
+
+    def test_steps_above_32_take_their_own_size(self):
+        # with steps of 2 mV above code 32 a 5 mV pedestal is met at code 34, 4 mV up
+        text = self.run_model("dc", "+trim_pedestal_mv=5", "+trim_step_up_mv=2")
+        self.assertIn("trim_code = 34\n", text)
+        self.assertEqual(reference_dc(5.0, 0.0, 2.0), (34, [code + 4 for code in IDEAL]))
+        self.assertEqual([code for _, code in macro_figures.read_codes(text)], [code + 4 for code in IDEAL])
+        # below code 32 the steps are trim_step_mv's
+        text = self.run_model("dc", "+trim_pedestal_mv=-5", "+trim_step_up_mv=2")
+        self.assertIn("trim_code = 27\n", text)
+
+    def test_top_plate_drifts_from_its_opening(self):
+        for drift in (8.0, -8.0, 16.0):
+            text = self.run_model("dc", f"+drift_mv_per_us={drift}")
+            trim, codes = reference_dc(drift_mv_per_us=drift)
+            self.assertIn(f"trim_code = {trim}\n", text, drift)
+            self.assertEqual([code for _, code in macro_figures.read_codes(text)], codes, drift)
+        # the cases tell a drift from its double and from its opposite
+        self.assertNotEqual(reference_dc(drift_mv_per_us=8.0), reference_dc(drift_mv_per_us=16.0))
+        self.assertNotEqual(reference_dc(drift_mv_per_us=8.0)[0], reference_dc(drift_mv_per_us=-8.0)[0])
+        self.assertEqual(reference_dc(), (32, IDEAL))
+
     def test_trim_search_finds_the_pedestal(self):
         for pedestal, code in ((5.0, 37), (-5.0, 27), (40.0, 63), (-40.0, 0)):
             text = self.run_model("dc", f"+trim_pedestal_mv={pedestal}")
@@ -94,6 +191,13 @@ class ModelRuns(unittest.TestCase):
             spread = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
             self.assertAlmostEqual(mean, units * 11.7, delta=4 * sigma * math.sqrt(units))
             self.assertAlmostEqual(spread / (sigma * math.sqrt(units)), 1.0, delta=0.12)
+
+    def test_seed_picks_the_stream(self):
+        default = self.run_model("draws", "+draws=3")
+        self.assertEqual(self.run_model("draws", "+draws=3", "+mismatch_seed=1000"), default)
+        other = adc_metrics.read_draws(self.run_model("draws", "+draws=3", "+mismatch_seed=1422149691"))
+        self.assertNotEqual(other, adc_metrics.read_draws(default))
+        self.assertAlmostEqual(other[0][9], 512 * 11.7, delta=5.0)
 
     def test_left_out_unit_reaches_the_draws(self):
         draws = adc_metrics.read_draws(self.run_model("draws", "+draws=3", "+units_b9=511"))
