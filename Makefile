@@ -8,11 +8,16 @@ RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 all: rtl layout
 	signoff sim $(CONFIG) macro --corner tt
 
-rtl: $(VVP)
+rtl: $(VVP) build/rtl/rail_pattern.vvp
 
 $(VVP): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# the rail bench's pattern source around its own copy of sar_ctrl
+build/rtl/rail_pattern.vvp: rtl/sar_ctrl.sv benches/rail_pattern.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
 
 cdac:
 	python3 scripts/gen_cdac.py spice/cdac.sp
@@ -44,11 +49,13 @@ signoff: rtl layout
 crossings: rtl layout
 	python3 scripts/crossings.py build/crossings
 
-# the datasheet's plots, from the files of a whole signoff run's model and macro benches
+# the datasheet's plots: the model's from a whole signoff run's model bench files, the wake-up
+# waveform from a macro run of its own at tt, since the deck writes it only with wake_plot=1
 RUNS ?= build/signoff/hurrywake/spec
 SOURCE ?= a signoff run
-plots:
-	python3 scripts/datasheet_plots.py $(RUNS) --corner tt --out doc --source "$(SOURCE)"
+plots: rtl layout
+	signoff sim $(CONFIG) macro --corner tt --at wake_plot=1 --out build/plots
+	python3 scripts/datasheet_plots.py $(RUNS) --wake build/plots/spec/macro --corner tt --out doc --source "$(SOURCE)"
 
 kit-rules: layout
 	$${PYTHON_EXE:-python3} scripts/kit_rules.py build/gds/cdac.gds cdac
@@ -64,3 +71,15 @@ logic-netlist:
 
 clean:
 	rm -rf build
+
+# ten further streams of 1000 DNL draws on the array of a model bench run at the corner; outside CI
+.PHONY: dnl-streams
+dnl-streams: rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/dnl_streams/$(CORNER)
+	python3 scripts/dnl_streams.py build/dnl_streams/$(CORNER)/spec/model/$(CORNER) --corner $(CORNER) \
+		--out build/dnl_streams/$(CORNER)/streams.txt
+
+# the rail bench at ss and ff, outside CI, which judges it at tt
+.PHONY: rail-corners
+rail-corners: rtl logic-netlist
+	signoff sim $(CONFIG) rail --corner ss,ff --out build/rail_corners

@@ -228,8 +228,8 @@ Third review
 
 The landings that drew the array and added the model, the logic's bench, the flow and the
 datasheet were reviewed by reading their benches, model and RTL and by one full CI run of a clean
-clone of commit 2acf0de. Finding 26 is worked here. Findings 25 and 27 to 34 of that review are
-not yet carried in this table.
+clone of commit 2acf0de, and the switched logic supply was then read against the specification
+by hand calculation. Finding 34 is not yet carried in this table.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,72 @@ not yet carried in this table.
        and not to half.
      - the run-time lines of .ci/run; CI run of commit 0e89eb4 (2412 s and 277.8 CPU minutes
        on 8 cores, two cores an estimate of 139 minutes); ci_time pending
+   * - 25
+     - With the synthesised logic simulated as the kit's cells, the power-down current at ff,
+       1.32 V, 95 C was 4.52 uA against 2 uA. The cells leaked 3.34 uA, where the plan allowed
+       0.5 uA for the logic and its clock gate.
+     - high
+     - The cells sit on vdd_logic from logic_supply, whose header is off and whose clamp holds
+       the rail at vss while pd is high.
+     - pd_current: 1.26 uA at ff with the cells on vdd_logic (pd bench, signoff sim), of
+       which 0.060 uA the header, 0.026 uA the rest of logic_supply and under 0.001 uA the cells
+   * - 27
+     - The model's one stream of 1000 draws gives a worst-code DNL p99.7 of 0.284 LSB, while
+       other streams of the same model give 0.30 to 0.37 LSB, so the signed-off figure is the
+       luckiest of many.
+     - medium
+     - The locked row keeps its stream. ``make dnl-streams`` runs ten further streams of 1000
+       with seeds fixed in the script, and the datasheet gives their spread beside the
+       signed-off figure.
+     - make dnl-streams at tt: 0.302 to 0.356 LSB, mean 0.328 LSB
+   * - 28
+     - The model read 0 or 1 LSB above the transistors at every corner, so model_agreement sat
+       at its limit.
+     - medium
+     - Traced runs of the macro and the model at tt showed the sampled pedestal of a held input
+       as the main cause: the table taken from a sine follows the sine's curvature, while a DC
+       input reads a flat pedestal. The comparator's kickback on the floating top plate moves
+       the threshold by about -0.2 mV. The model takes a held input's pedestal (model/held.sp),
+       the kickback and the trim steps above code 32 (model/kickback.sp) and the top plate's
+       drift while it floats (model/sampler.sp) from block runs at the corner.
+     - model_agreement, with margin_lsb printed: the same codes and trim codes as the
+       transistors at tt, ss and ff (agreement bench, signoff sim)
+   * - 29
+     - The rail capacitor was sized on the mean cycle (40 pF). At ff the clock tree and 51
+       flip-flops draw most of 4.1 pC within a ns of the edge, faster than the header's time
+       constant, so the rail drops 81 to 103 mV.
+     - medium
+     - 70 pF of MOS capacitor, 5,520 um2, sized for the whole cycle's charge at ff.
+     - rail_droop on the rail bench at every corner, with the sampling edge after a code of
+       0111111111
+   * - 30
+     - A pd pulse of a few ns leaves the flip-flops without the reset that pd gave them while
+       the rail collapses, and they return in random states with bias_ready already high.
+     - medium
+     - rail_ok falls with pd and rises about 57 ns after the header turns on, and the logic
+       sees bias_ready only through an always-on AND with it.
+     - rail_retrim and rail_codes on the rail bench: a 5 ns pulse in the middle of a
+       conversion, then a whole trim search and the RTL's codes
+   * - 31
+     - trim reset to 32, so trim[5] was 1 in reset and 0 on the clamped rail. Resetting trim to
+       0 alone would break the search, which never sets trim[5].
+     - low
+     - trim resets to 0 and the IDLE step loads 32.
+     - logic_bench (every output's reset value), logic_reset_levels (reset test)
+   * - 32
+     - With gates that force topsw and dac_en in power-down, every bench would still drive them
+       from the RTL's reset values, so a missing gate would pass every bench.
+     - low
+     - Every output is 0 in reset: topsw_open and dac_off take the place of topsw and dac_en,
+       and the sampler's and the array's input stages invert them.
+     - pd bench with the cells on the clamped rail driving the blocks; macro and offset benches
+       with logic_supply
+   * - 33
+     - An antenna diode cell on clk, pd, bias_ready or comp would conduct from a high input into
+       the clamped rail.
+     - low
+     - None in the flow: the routed netlist is checked.
+     - flow_input_antennas (flow bench, count of antenna cells on those inputs)
 
 Findings from the model, the logic's benches and the flow
 ---------------------------------------------------------

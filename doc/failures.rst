@@ -194,7 +194,16 @@ Logic and flow
 - **The synthesised logic leaks 3.3 uA at ff in power-down**, against the 0.5 uA that the plan
   gave the logic and the clock gate, so the pd bench reads 4.5 uA against its 2 uA. About 3.0 uA
   is the static leakage of its 241 cells at 95 C and 0.35 uA the running clock at the clock
-  gate. Not mended yet: the logic's supply must be switched off in power-down.
+  gate. The cells now sit on vdd_logic, which logic_supply switches off and clamps to vss in
+  power-down; the pd bench reads 1.26 uA at ff with them (signoff sim of the pd bench).
+
+Switched logic supply
+---------------------
+
+- **The sampler bench read an off-current of 1.45 mA after topsw became topsw_open.** Its
+  second sampler, which stands open to measure the switch's leakage, still tied its switch
+  input to ground, which now closes the switch onto the grounded top plate. The input is tied
+  to vdd, and the bench again reads 0.24 nA at tt.
 
 Run time
 --------

@@ -17,7 +17,7 @@ xhg_p hg hon vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u 
 xhg_n hg hon vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ slow turn-on limits the inrush; leaks in power-down
 
 * HEADER
-xheader vdd_logic hg vdd vdd sg13_lv_pmos w=100u l=0.3u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ about 50 ohm at ss, 62 nA off at ff
+xheader vdd_logic hg vdd vdd sg13_lv_pmos w=100u l=0.3u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ about 50 ohm on at ss, about 60 nA off at ff
 
 * CLAMP DRIVE
 * The clamp turns on only once the header's gate is near vdd: the NAND's series NMOS are
@@ -34,7 +34,7 @@ xclamp vdd_logic cg vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=2
 
 * RAIL CAPACITOR
 * A whole cycle's charge at ff, 4.1 pC in 60 mV. L = 4 um keeps the channel's own time
-* constant near 0.1 ns at ss.
+* constant near 0.1 ns at ss, by hand.
 xcrail vss vdd_logic vss vss sg13_lv_nmos w=1380u l=4u ng=138 as=265.2p ad=262.2p ps=1453.04u pd=1432.44u $ 5520 um2, 70 pF
 
 * RAIL_OK TIMER

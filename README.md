@@ -8,13 +8,14 @@ single-ended, binary-weighted set of 1024 cap_cmim units, each 2.74 um square, s
 matching so that 3 sigma of the mid-code DNL is 0.35 LSB with kc = 1 %um.
 
 ```
- vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ─────┐
- vcm ──[ top-plate switch ]────────────────────────────────────────────────────────────────────┤
-            dac_ok ─────────────────────────> predrivers                                         v
- clk ─[clock gate]─> [ sar_ctrl ] ── track, topsw, dac_en, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
-                         ^  ^                                                                 │    ^ vbp
-                         │  └── comp ─────────────────────────────────────────────────────────┘    │
-                         └───── ready ────────── [ bias: beta multiplier, start-up, pd clamps ] ────┘
+ vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ─────────────┐
+ vcm ──[ top-plate switch ]──────────────────────────────────────────────────────────────────────────────┤
+            dac_ok ─────────────────────────> predrivers                                                 v
+ clk ─[clock gate]─> [ sar_ctrl ] ── track, topsw_open, dac_off, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
+                         ^  ^                                                                         │      ^ vbp
+                         │  └── comp ─────────────────────────────────────────────────────────────────┘      │
+                         └───── bias_ready and rail_ok ──[ logic_supply ]<── bias_ready ──[ bias ] ──────────┘
+ vdd ──[ logic_supply: header, clamp, rail capacitor, rail_ok ]── vdd_logic ──> sar_ctrl's cells
 ```
 
 ## Results
@@ -264,6 +265,25 @@ with the top-plate switch closed.
 On wake-up the logic waits for the bias cell's ready behind a two-flip-flop synchroniser, opens
 the top-plate switch once with the TGs off and the bottom plates grounded, and runs a six-step
 binary search of the trim code from 32 with the comparator's half-step capacitor switched in.
+
+## Logic supply
+
+The logic's cells sit on vdd_logic, which spice/logic_supply.sp (hand-written, on vdd) switches
+off in power-down. A 100 um PMOS header at L = 0.3 um joins vdd_logic to vdd while pd is low,
+and an NMOS clamp holds vdd_logic at vss while pd is high. Each gate is driven only once the
+other device's gate has turned it off, so the two never conduct together. A 70 pF MOS capacitor
+(5,520 um2 of gate at L = 4 um) holds the rail through the clock edges, sized for a whole
+cycle's charge at ff. rail_ok falls with pd and rises about 57 ns (tt) after the header turns
+on, from an RC on rppd and MIM, and the logic sees bias_ready only through an always-on AND with
+rail_ok. A pd pulse of a few ns therefore holds the logic in reset until the rail is good again,
+although the bias cell's ready stays high through it.
+
+Every output of sar_ctrl is 0 in reset, the level of the clamped rail, so power-down, reset
+and the rail's return all show the same levels. The top-plate switch and the reference
+switches take topsw_open and dac_off, whose 0 closes the switch and grounds every bottom plate,
+and trim resets to 0 and is loaded with 32 in the IDLE step. clk, pd, bias_ready and comp reach
+the cells from always-on nodes, and the flow bench counts the antenna diode cells on those
+inputs of the routed netlist, which would conduct into the clamped rail.
 
 ## Layout of the repository
 

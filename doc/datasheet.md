@@ -14,13 +14,14 @@ the bits, and one state machine runs both the conversion and the wake-up trim se
 ## Block diagram
 
 ```
- vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ─────┐
- vcm ──[ top-plate switch ]────────────────────────────────────────────────────────────────────┤
-            dac_ok ─────────────────────────> predrivers                                         v
- clk ─[clock gate]─> [ sar_ctrl ] ── track, topsw, dac_en, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
-                         ^  ^                                                                 │    ^ vbp
-                         │  └── comp ─────────────────────────────────────────────────────────┘    │
-                         └───── ready ────────── [ bias: beta multiplier, start-up, pd clamps ] ────┘
+ vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ─────────────┐
+ vcm ──[ top-plate switch ]──────────────────────────────────────────────────────────────────────────────┤
+            dac_ok ─────────────────────────> predrivers                                                 v
+ clk ─[clock gate]─> [ sar_ctrl ] ── track, topsw_open, dac_off, dac[9:0], comp_en, trim[5:0] ──> [ comparator ] <── vcm
+                         ^  ^                                                                         │      ^ vbp
+                         │  └── comp ─────────────────────────────────────────────────────────────────┘      │
+                         └───── bias_ready and rail_ok ──[ logic_supply ]<── bias_ready ──[ bias ] ──────────┘
+ vdd ──[ logic_supply: header, clamp, rail capacitor, rail_ok ]── vdd_logic ──> sar_ctrl's cells
 ```
 
 ## Pins
