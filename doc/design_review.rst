@@ -262,7 +262,7 @@ by hand calculation. Finding 34 is not yet carried in this table.
      - high
      - The cells sit on vdd_logic from logic_supply, whose header is off and whose clamp holds
        the rail at vss while pd is high.
-     - pd_current: 1.26 uA at ff with the cells on vdd_logic (pd bench, signoff sim), of
+     - pd_current: 1.26 uA at ff with the cells on vdd_logic (run of .ci/run on f6630c1), of
        which 0.060 uA the header, 0.026 uA the rest of logic_supply and under 0.001 uA the cells
    * - 27
      - The model's one stream of 1000 draws gives a worst-code DNL p99.7 of 0.284 LSB, while
@@ -284,15 +284,15 @@ by hand calculation. Finding 34 is not yet carried in this table.
        the kickback and the trim steps above code 32 (model/kickback.sp) and the top plate's
        drift while it floats (model/sampler.sp) from block runs at the corner.
      - model_agreement, with margin_lsb printed: the same codes and trim codes as the
-       transistors at tt, ss and ff (agreement bench, signoff sim)
+       transistors at tt, ss and ff (run of .ci/run on commit f6630c1)
    * - 29
      - The rail capacitor was sized on the mean cycle (40 pF). At ff the clock tree and 51
        flip-flops draw most of 4.1 pC within a ns of the edge, faster than the header's time
        constant, so the rail drops 81 to 103 mV.
      - medium
      - 70 pF of MOS capacitor, 5,520 um2, sized for the whole cycle's charge at ff.
-     - rail_droop on the rail bench at every corner, with the sampling edge after a code of
-       0111111111
+     - rail_droop on the rail bench, with the sampling edge after a code of 0111111111: 1.68%
+       at tt; ss and ff pending (rail_corners)
    * - 30
      - A pd pulse of a few ns leaves the flip-flops without the reset that pd gave them while
        the rail collapses, and they return in random states with bias_ready already high.
@@ -300,7 +300,8 @@ by hand calculation. Finding 34 is not yet carried in this table.
      - rail_ok falls with pd and rises about 57 ns after the header turns on, and the logic
        sees bias_ready only through an always-on AND with it.
      - rail_retrim and rail_codes on the rail bench: a 5 ns pulse in the middle of a
-       conversion, then a whole trim search and the RTL's codes
+       conversion, then a whole trim search of 10 cycles and the RTL's codes at tt; ss and ff
+       pending (rail_corners)
    * - 31
      - trim reset to 32, so trim[5] was 1 in reset and 0 on the clamped rail. Resetting trim to
        0 alone would break the search, which never sets trim[5].

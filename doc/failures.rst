@@ -204,6 +204,18 @@ Switched logic supply
   second sampler, which stands open to measure the switch's leakage, still tied its switch
   input to ground, which now closes the switch onto the grounded top plate. The input is tied
   to vdd, and the bench again reads 0.24 nA at tt.
+- **The model's capacitance deck measured a top plate of 1120 fF instead of 950 fF** after the
+  same change, since it still closed the top-plate switch with a 0, and the model's lowest SNDR
+  fell from 60.3 to 59.3 dB at tt. The deck now opens the switch and releases the reference
+  switches with a 1.
+- **The rail bench stopped with 'timestep too small' at ss as the bias cell's ready rose**
+  (1.05 us, reltol = 1e-4). Each rise of ready now runs at reltol = 1e-5, and the waits for the
+  bias cell at reltol = 1e-3 and trtol = 20, since the rows read nothing in those stretches.
+- **At ss the rail bench then stopped with 'timestep too small' at 135 ns**, near rail_ok's
+  rise after the first release, and one run at ff had not finished after 45 minutes with the
+  machine shared by other runs. One run at tt takes about 30 CPU minutes for its 277 cells as
+  transistors over about 5 us. Not mended: CI judges the rail bench's rows at tt, and the ss and
+  ff corners stand in the pending list.
 
 Run time
 --------

@@ -64,76 +64,51 @@ def read_logic_summary(text, groups=LOGIC_GROUPS):
     return total
 
 
-def read_reset_summary(text):
-    """Unknown output bits of the reset test, from one line a point and the total that closes them."""
+def read_bit_counts(text, point_start, point, total_start, total, what):
+    """Bits counted at each of the reset test's points (lines starting point_start, read by the
+    regex point), checked against the total that closes them (total_start, total)."""
     points = {}
-    total = None
+    found = None
     for raw in text.splitlines():
         line = raw.strip()
-        if line.startswith("point"):
-            match = POINT.match(line)
+        if line.startswith(point_start):
+            match = point.match(line)
             if not match:
-                raise BenchError(f"reset test: unreadable point line: {line}")
-            name, unknown, bits = match.group(1), int(match.group(2)), int(match.group(3))
-            if total is not None:
-                raise BenchError(f"reset test: point {name} after the total")
+                raise BenchError(f"reset test: unreadable {point_start} line: {line}")
+            name, count, bits = match.group(1), int(match.group(2)), int(match.group(3))
+            if found is not None:
+                raise BenchError(f"reset test: {point_start} {name} after the total")
             if name in points:
-                raise BenchError(f"reset test: point {name} printed twice")
+                raise BenchError(f"reset test: {point_start} {name} printed twice")
             if bits != OUTPUT_BITS:
-                raise BenchError(f"reset test: point {name} read {bits} output bits, not {OUTPUT_BITS}")
-            if unknown > bits:
-                raise BenchError(f"reset test: point {name} has {unknown} unknown of {bits} bits")
-            points[name] = unknown
-        elif line.startswith("unknown output bits"):
-            match = UNKNOWN.match(line)
+                raise BenchError(f"reset test: {point_start} {name} read {bits} output bits, not {OUTPUT_BITS}")
+            if count > bits:
+                raise BenchError(f"reset test: {point_start} {name} has {count} {what} of {bits} bits")
+            points[name] = count
+        elif line.startswith(total_start):
+            match = total.match(line)
             if not match:
                 raise BenchError(f"reset test: unreadable total: {line}")
-            if total is not None:
-                raise BenchError("reset test: total printed twice")
-            total = int(match.group(1))
-    if total is None:
-        raise BenchError("reset test: no total of unknown bits, so the test did not finish")
+            if found is not None:
+                raise BenchError(f"reset test: total of {what} bits printed twice")
+            found = int(match.group(1))
+    if found is None:
+        raise BenchError(f"reset test: no total of {what} bits, so the test did not finish")
     if not points:
-        raise BenchError("reset test: no point was checked")
-    if total != sum(points.values()):
-        raise BenchError(f"reset test: total {total} is not the sum {sum(points.values())} of its points")
-    return total
+        raise BenchError(f"reset test: no {point_start} was taken")
+    if found != sum(points.values()):
+        raise BenchError(f"reset test: total {found} is not the sum {sum(points.values())} of its points")
+    return found
+
+
+def read_reset_summary(text):
+    """Unknown output bits of the reset test."""
+    return read_bit_counts(text, "point", POINT, "unknown output bits", UNKNOWN, "unknown")
 
 
 def read_reset_levels(text):
-    """Output bits that are not 0 at the reset test's points in reset, with the total that closes them."""
-    points = {}
-    total = None
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("reset point"):
-            match = RESET_POINT.match(line)
-            if not match:
-                raise BenchError(f"reset test: unreadable reset point line: {line}")
-            name, raised, bits = match.group(1), int(match.group(2)), int(match.group(3))
-            if total is not None:
-                raise BenchError(f"reset test: reset point {name} after the total")
-            if name in points:
-                raise BenchError(f"reset test: reset point {name} printed twice")
-            if bits != OUTPUT_BITS:
-                raise BenchError(f"reset test: reset point {name} read {bits} output bits, not {OUTPUT_BITS}")
-            if raised > bits:
-                raise BenchError(f"reset test: reset point {name} has {raised} of {bits} bits not 0")
-            points[name] = raised
-        elif line.startswith("output bits not 0"):
-            match = RAISED.match(line)
-            if not match:
-                raise BenchError(f"reset test: unreadable total: {line}")
-            if total is not None:
-                raise BenchError("reset test: total of bits not 0 printed twice")
-            total = int(match.group(1))
-    if total is None:
-        raise BenchError("reset test: no total of bits not 0 in reset, so the test did not finish")
-    if not points:
-        raise BenchError("reset test: no point was taken in reset")
-    if total != sum(points.values()):
-        raise BenchError(f"reset test: total {total} is not the sum {sum(points.values())} of its reset points")
-    return total
+    """Output bits that are not 0 at the reset test's points in reset."""
+    return read_bit_counts(text, "reset point", RESET_POINT, "output bits not 0", RAISED, "not 0")
 
 
 # SIMULATION

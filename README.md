@@ -32,7 +32,7 @@ ngspice with every analog block as transistors and the control logic as its RTL 
 | valid conversions from power-down release | 6 of 6 | at least 6 | macro, extracted array |
 | codes for the centres of 1002, 21, 769, 254, 513, 510 | 1002, 21, 769, 254, 513, 510 | within 32 LSB | macro, extracted array |
 | distance from the end-point line | 0 LSB | at most 1 LSB | macro, extracted array |
-| power from vdd and vref at 1 MS/s | 30.6 uW | at most 100 uW | macro, extracted array |
+| power from vdd and vref at 1 MS/s, with logic_supply's rail capacitor | 33.4 uW | at most 100 uW | macro, extracted array |
 | power-down release to first valid code | 2.25 us | at most 5 us (3 us stretch) | macro, extracted array |
 | trim code found at wake-up | 41 | | macro, extracted array |
 | comparator offset after trim, 10 mismatch samples | -0.41 to 0.59 mV | within 2 mV | offset, extracted array, CI run of commit 0e89eb4 |
@@ -43,22 +43,29 @@ ngspice with every analog block as transistors and the control logic as its RTL 
 | bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
 | bias ready, 10 mismatch samples, tt, ss, ff | 0.48 to 0.81, 1.00 to 1.19, 0.26 to 0.67 us | at most 1.5 us (project row) | startup, schematic, CI runs of commits b78a18f and 0e89eb4 |
 | bias current error when ready rises | 0.002 %, 0.002 % | at most 5 % | startup, schematic |
-| power-down current, with the logic as the kit's cells, ff, 1.32 V, 95 C | 4.52 uA (CI runs of commits b78a18f and 0e89eb4), of which 3.34 uA the logic's cells, missed | at most 2 uA | pd, extracted array |
+| power-down current, with the logic's cells on the clamped rail, ff, 1.32 V, 95 C | 1.26 uA: analog blocks 1.17, header 0.060, rest of logic_supply 0.026, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
 | top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
 | TG off to dac_ok, dac_ok to TG on | 0.63 ns, 1.42 ns | 0.2 ns (project rows) | sampler, extracted array |
-| TG off to b9 reference on, reference off to TG on | 1.42 ns, 0.84 ns | 0.2 ns (project rows) | sampler, extracted array |
+| TG off to b9 reference on, reference off to TG on | 1.42 ns, 0.82 ns | 0.2 ns (project rows) | sampler, extracted array |
 | top plate's rise as the top-plate switch opens | 14.0 mV | printed | sampler, extracted array |
 | MSB step error 31 ns after dac_ok rises | 0.018 LSB | 0.25 LSB (project row) | cdac, extracted array |
-| worst-code DNL, 99.7th percentile of 1000 mismatch draws | 0.284 LSB | below 0.5 LSB | model, extracted array |
+| worst-code DNL, 99.7th percentile of 1000 mismatch draws, the signed-off stream | 0.284 LSB | below 0.5 LSB | model, extracted array |
+| the same over ten further streams, the typical figure | 0.302 to 0.356 LSB, mean 0.328 | | model, extracted array, make dnl-streams |
 | lowest SNDR of 20 draws, full-scale tone at 489.3 kHz | 60.3 dB | at least 56 dB (59 dB stretch) | model, extracted array |
-| largest code difference, model against transistors, six DC inputs | 1 LSB | at most 1 LSB | agreement, extracted array |
+| largest code difference, model against transistors, six DC inputs | 0 LSB (also at ss and ff) | at most 1 LSB | agreement, extracted array |
 | failed checks of the logic's self-checking bench | 0 | 0 | logic, RTL around the model |
 | unknown outputs after reset, Icarus | 0 | 0 | logic, RTL |
-| worst setup or hold slack, slow and fast corners, 5% derate | 0.127 ns | at least 0 | flow, routed logic |
+| output bits not 0 while pd is high or bias_ready is low | 0 | 0 (project row) | logic, RTL |
+| worst setup or hold slack, slow and fast corners, 5% derate | 0.125 ns | at least 0 | flow, routed logic |
 | route violations, DRC markers, LVS errors | 0, 0, 0 | 0 | flow, routed logic |
-| logic power at 16 MHz, converting | 72.1 uW | reported | flow, routed logic, typical Liberty |
+| antenna diode cells on clk, pd, bias_ready, comp | 0 | 0 (project row) | flow, routed logic |
+| lowest vdd_logic while converting, below vdd | 1.68% | 5% (project row) | rail, the logic's cells |
+| pd release to vdd_logic within 5%, then to rail_ok | 15.1 ns, 57.2 ns | 50 ns, after the rail (project rows) | rail, the logic's cells |
+| the cells' codes and trim codes against the RTL's, same pattern | 4 of 4 equal | all (project row) | rail, the logic's cells |
+| clock cycles from bias_ready_logic to ready after a 5 ns pd pulse | 10, a whole trim search | 10 (project row) | rail, the logic's cells |
+| logic power at 16 MHz, converting | 73.6 uW | reported | flow, routed logic, typical Liberty |
 
 CI runs every row at tt, ss (1.08 V, -40 C) and ff (1.32 V, 95 C), and its log holds those
 figures. Rows still open at any corner are listed in signoff/pending with their measured
@@ -106,10 +113,23 @@ levels and runs 20 tone records for SNDR. The agreement bench (scripts/agreement
 the same block decks, the model at the six DC inputs of the macro bench, noiseless as the
 transistors are in transient, and the whole macro on transistors.
 
-At every corner the model reads 0 or 1 LSB above the transistors at the six inputs (CI run of
-commit b78a18f: 1002, 22, 769, 255, 513, 510 at tt against 1002, 21, 769, 254, 513, 510). The likeliest cause is the comparator's kickback on the
-floating top plate, which the model leaves out, so that its trim residual differs from the
-transistors' by up to a step.
+Until this change the model read 0 or 1 LSB above the transistors at the six inputs at every
+corner (CI run of commit b78a18f: 1002, 22, 769, 255, 513, 510 at tt against 1002, 21, 769,
+254, 513, 510). Traced runs of the macro and the model at tt put the top plate's difference at
+the last decisions at +0.52 to -0.20 mV, following the input level. The sine table's pedestal
+carries the tracking error of the sine's curvature, while a held input sees a flat pedestal
+(-9.26 to -9.29 mV at tt), which accounts for the differences to within 0.13 mV. The model
+therefore takes four more terms from block runs at the corner: the sampled error of a held
+input (model/held.sp, DC inputs through the sampler onto the extracted array), the
+comparator's kickback on the floating top plate and the trim steps above code 32
+(model/kickback.sp, threshold searches with the comparator's input floating on a MIM of the
+top plate's capacitance, -0.18 mV and 1.033 mV at tt),
+and the top plate's drift while it floats (one more read in model/sampler.sp). A moving input
+still reads the sine table. The model then gives the transistors' codes and trim codes at tt,
+ss and ff (run of .ci/run on commit f6630c1). Left out are a first trim comparison
+that leaves the top plate 0.175 mV higher at tt, since the comparator's tail node rests lower
+after power-down, and a memory of the previous input of up to 0.17 mV after a falling step,
+whose cause was not found.
 
 ## Logic and flow
 
@@ -145,20 +165,26 @@ held to two cores, and the minutes of each bench summed over its run folders
 one thread each). Where more simulations ran than cores, that table counts their wall time,
 which exceeds their CPU time.
 
-| runs of | count | minutes, CI run of 2acf0de | minutes, CI run of 0e89eb4 |
-|---|---|---|---|
-| offset, 10 samples at each corner | 30 | 204.7 | 128.3 |
-| agreement: macro, comparator, sampler and capacitance decks | 3 | 41.1 | 70.3 (39.5 CPU) |
-| model: comparator, sampler and capacitance decks, draws, tones | 3 | 19.0 | 41.8 (21.4 CPU) |
-| startup, nominal and 10 samples at each corner | 33 | 36.7 | 25.3 |
-| macro | 3 | 21.5 | 19.9 |
-| pd, ff | 1 | 11.0 | 11.9 (7.8 CPU) |
-| comparator, sampler, flow, logic, the array's configuration | 11 | 13.5 | 15.1 |
-| planted faults | 7 | 25.6 | 25.3 |
-| total of the table | 91 | 373.0 | 338.1 |
-| whole run: wall time on 8 cores | | 3431 s | 2412 s |
-| whole run: CPU minutes | | 367.6 | 277.8 |
-| two cores, an estimate (CPU minutes over two) | | 184 minutes | 139 minutes |
+| runs of | count | minutes, CI run of 2acf0de | minutes, CI run of 0e89eb4 | minutes, run of f6630c1, shared machine |
+|---|---|---|---|---|
+| offset, 10 samples at each corner | 30 | 204.7 | 128.3 | 269.3 |
+| agreement: macro and block decks | 3 | 41.1 | 70.3 (39.5 CPU) | 125.3 |
+| model: block decks, draws, tones | 3 | 19.0 | 41.8 (21.4 CPU) | 91.0 |
+| startup, nominal and 10 samples at each corner | 33 | 36.7 | 25.3 | 34.1 |
+| macro | 3 | 21.5 | 19.9 | 38.6 |
+| pd, ff | 1 | 11.0 | 11.9 (7.8 CPU) | 21.8 |
+| rail, tt | 1 | | | 14.8 |
+| comparator, sampler, flow, logic, the array's configuration | 11 | 13.5 | 15.1 | 18.3 |
+| planted faults | 7 | 25.6 | 25.3 | 29.7 |
+| total of the table | 91 | 373.0 | 338.1 | 642.9 |
+| whole run: wall time on 8 cores | | 3431 s | 2412 s | 5007 s |
+| whole run: CPU minutes | | 367.6 | 277.8 | 405.9 |
+| two cores, an estimate (CPU minutes over two) | | 184 minutes | 139 minutes | 203 minutes |
+
+The run of .ci/run on a clean clone of commit f6630c1 added the rail bench at tt and the model's
+held-input and kickback decks, and two to three other simulations ran beside it throughout, so
+its figures are high by an amount that was not measured. The budget of 370 CPU minutes is
+therefore not shown for it, and ci_time stays in signoff/pending.
 
 Both runs were on a clean clone with an empty HOME, on the same 8-core host, with nothing else
 running; the run of 2acf0de was timed with /usr/bin/time, since its .ci/run printed only its

@@ -56,10 +56,10 @@ and cold, fast and hot at 1.08 V, passives against transistors), outside the sig
 
 ## Electrical characteristics
 
-Every figure below comes from one sign-off run on a clean clone, the CI run of commit
-0e89eb4, unless its row names another run. The CI runs of commits b78a18f, c964963 and 2acf0de
-gave the same figures but the comparator offsets, which the offset bench then found in windows
-at fixed times; the README's run-time section compares them. The source column says whether a figure comes
+Every figure below comes from one sign-off run on a clean clone, the run of .ci/run on commit
+f6630c1, unless its row names another run. Against the CI run of commit 0e89eb4 it adds
+logic_supply to the macro, moves the model's SNDR and power (the rail capacitor's gate
+leakage), and finds the trimmed offsets of one ff sample and the untrimmed ones within 0.13 mV. The source column says whether a figure comes
 from the model, the schematic or the extracted layout. The array is drawn, so every
 transistor-level bench that holds it simulates its extracted netlist, with the other blocks
 on their schematics and the control logic as its RTL under ngspice's d_cosim. The model is the
@@ -72,38 +72,67 @@ extracted array and the block schematics.
 | conversion rate, 16 cycles of the 16 MHz clock | | 1 MS/s | | | |
 | worst-code DNL, 99.7th percentile of 1000 mismatch draws | 0.283 LSB (ff) | 0.284 LSB | 0.284 LSB (ss) | below 0.5 LSB | model, extracted array |
 | worst-code DNL, largest of the 1000 draws | 0.363 LSB (ff) | 0.363 LSB | 0.364 LSB (ss) | | model, extracted array |
-| SNDR, lowest of 20 draws, full-scale tone at 489.3 kHz | 57.9 dB (ss) | 60.3 dB | 60.3 dB (tt) | at least 56 dB (59 dB stretch) | model, extracted array |
-| SNDR, mean of the 20 draws | 58.2 dB (ss) | 60.7 dB | 60.7 dB (tt) | | model, extracted array |
-| ENOB of the lowest SNDR | 9.33 bits (ss) | 9.72 bits | 9.72 bits (tt) | | model, extracted array |
+| worst-code DNL p99.7 of ten further streams of 1000 draws, the typical figure | | 0.302 to 0.356 LSB, mean 0.328 LSB | | | model, extracted array, make dnl-streams at tt |
+| SNDR, lowest of 20 draws, full-scale tone at 489.3 kHz | 58.1 dB (ss) | 60.4 dB | 60.4 dB (tt) | at least 56 dB (59 dB stretch) | model, extracted array |
+| SNDR, mean of the 20 draws | 58.3 dB (ss) | 60.9 dB | 60.9 dB (tt) | | model, extracted array |
+| ENOB of the lowest SNDR | 9.36 bits (ss) | 9.73 bits | 9.73 bits (tt) | | model, extracted array |
 | INL at six DC inputs from 2% to 98% of full scale, end-point line | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | macro, extracted array |
 | codes for the centres of 1002, 21, 769, 254, 513 and 510 | as ideal | as ideal | as ideal | within 32 LSB | macro, extracted array |
 | offset and gain error of the end-point line through the six codes | 0 LSB, 0 %FS | 0 LSB, 0 %FS | 0 LSB, 0 %FS | reported | macro, extracted array |
-| largest code difference, model against transistors, at the six inputs | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | agreement, extracted array |
-| comparator offset after the trim search, 10 mismatch samples a corner | -0.43 mV (ff) | -0.41 to +0.59 mV | +0.73 mV (ff) | within 2 mV | offset, extracted array |
+| largest code difference, model against transistors, at the six inputs | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | agreement, extracted array |
+| comparator offset after the trim search, 10 mismatch samples a corner | -0.43 mV (ff) | -0.41 to +0.59 mV | +0.60 mV (ff) | within 2 mV | offset, extracted array |
 | comparator offset at trim code 32, 10 mismatch samples a corner | -16.1 mV (ff) | -12.7 to -8.1 mV | -5.7 mV (ss) | reported | offset, extracted array |
 | trim code found at wake-up, without mismatch | 41 (tt) | 41 | 43 (ss) | | macro, extracted array |
 | trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.63 mV (ss) | 1.03 to 1.06 mV | 1.34 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
 | comparator noise, an estimate from .noise | 80 uV rms (ss) | 117 uV rms | 142 uV rms (ff) | at most 200 uV rms | comparator, schematic |
 | comparator decision time, 0.25 mV beyond the threshold | 4.1 ns (ff) | 6.2 ns | 14.2 ns (ss) | at most 25 ns | comparator, schematic |
-| power from vdd and vref at 1 MS/s, logic excluded | 25.2 uW (ss) | 30.6 uW | 39.5 uW (ff) | at most 100 uW at tt | macro, extracted array |
-| logic power at 16 MHz, converting | | 72.1 uW | | reported | flow, routed logic, typical Liberty |
-| power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 4.52 uA, of which 3.34 uA the logic's cells | at most 2 uA, missed | pd, extracted array and the logic's cells |
+| power from vdd and vref at 1 MS/s, logic excluded, logic_supply included | 25.4 uW (ss) | 33.4 uW | 70.7 uW (ff) | at most 100 uW at tt | macro, extracted array |
+| logic power at 16 MHz, converting | | 73.6 uW | | reported | flow, routed logic, typical Liberty |
+| power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 1.26 uA: analog blocks 1.17 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
 | power-down release to the first valid code | 2.12 us (ff) | 2.25 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
 | bias ready after pd release and after a vdd ramp | 0.27 us (ff) | 0.80 us, 0.76 us | 1.17 us (ss) | at most 1.5 us | startup, schematic |
 | bias ready, 10 mismatch samples a corner | 0.26 us (ff) | 0.48 to 0.81 us | 1.19 us (ss) | at most 1.5 us | startup, schematic |
 | spread of the track time constant over vin | 0.19 ns (ff) | 0.22 ns | 0.26 ns (ss) | 0.5 ns budget | sampler, extracted array |
 | lag of the sampled input behind the sampling edge | 8.1 ns (ff) | 9.6 to 9.8 ns | 14.0 ns (ss) | | model bench's sampler deck, extracted array |
 | top-plate switch time constant with the array on the top plate | 1.0 ns (ff) | 1.9 ns | 4.7 ns (ss) | at most 5 ns | sampler, extracted array |
-| worst setup or hold slack of the logic at 16 MHz, slow and fast corners, 5% derate | | 0.127 ns | | at least 0 | flow, routed logic |
+| worst setup or hold slack of the logic at 16 MHz, slow and fast corners, 5% derate | | 0.125 ns | | at least 0 | flow, routed logic |
+| antenna diode cells on clk, pd, bias_ready and comp of the routed logic | | 0 | | 0 | flow, routed logic |
 | route violations, DRC markers, LVS errors of the routed logic | | 0, 0, 0 | | 0 | flow, routed logic |
+
+The power at ff is 31 uW above that of the CI run of commit 0e89eb4, whose macro had no
+logic_supply. The rail capacitor's gate leakage, which flows only while the rail is on, is the
+likely cause, but its share was not separated by a run. The power row holds at tt.
 
 Noise figures are estimates. ngspice's devices are silent in transient, so the comparator's
 noise comes from .noise with the comparator held in its integration phase, integrated up to
 1/(2 Tint), and the model adds it as a Gaussian draw at every decision.
 
-The power-down current misses its limit. The control logic's cells leak 3.3 uA at ff, 1.32 V
-and 95 C, and a switch on the logic's supply with isolated outputs is needed (see the pending
-list of the sign-off configuration).
+The signed-off DNL figure comes from the model bench's one stream of 1000 draws. Ten further
+streams with seeds fixed in advance (`make dnl-streams`) give 0.302 to 0.356 LSB at tt, mean
+0.328 LSB, close to the 0.35 LSB of the sizing equation at mid-code, so 0.33 LSB is the typical
+figure and 0.284 LSB the signed-off one.
+
+## Logic supply
+
+The logic's cells sit on vdd_logic, which logic_supply switches off and clamps to vss while pd
+is high, so they draw nothing in power-down. A 70 pF MOS capacitor holds the rail through the
+clock edges, and the logic sees the bias cell's ready only once rail_ok says that the rail is
+good. The figures come from the rail bench, which runs the synthesised cells as transistors
+behind logic_supply and the bias cell with a seeded comparator pattern, against the RTL given
+the same pattern (signoff sim at tt, schematic).
+
+| parameter | tt | limit |
+|---|---|---|
+| lowest vdd_logic while converting, below vdd, with the busiest clock edge | 1.68% | at most 5% |
+| pd release to vdd_logic within 5% of vdd | 15.1 ns | at most 50 ns |
+| rail_ok after the rail is within 5% | 42.1 ns later | after it |
+| pd release to rail_ok | 57.2 ns | |
+| codes and trim codes of the cells against the RTL's | 4 of 4 equal | every one |
+| a 5 ns pd pulse in a conversion, then bias_ready_logic to ready | 10 cycles, a whole trim search | 10 cycles |
+
+The header's off-current at ff is 0.060 uA and the rest of logic_supply draws 0.026 uA in
+power-down (pd bench). At ss the rail bench stops with 'timestep too small' near rail_ok's rise
+after the first release, so its rows are judged at tt only (see the pending list).
 
 ## Conversion timing
 
@@ -144,7 +173,7 @@ the switch's charge injection is trimmed out together with the comparator's offs
 
 | part | area | source |
 |---|---|---|
-| capacitor array with its reference switches, drawn | 52,584 um2 | klayout.db drawing of the array |
+| capacitor array with its reference switches, drawn | 52,720 um2 | klayout.db drawing of the array |
 | control logic, placed and routed | 4,792 um2 of cells in a 157.5 um square block | OpenROAD flow |
 | sampler, comparator, bias | not drawn | |
 
