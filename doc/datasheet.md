@@ -100,8 +100,10 @@ extracted array and the block schematics.
 | route violations, DRC markers, LVS errors of the routed logic | | 0, 0, 0 | | 0 | flow, routed logic |
 
 The power at ff is 31 uW above that of the CI run of commit 0e89eb4, whose macro had no
-logic_supply. The rail capacitor's gate leakage, which flows only while the rail is on, is the
-likely cause, but its share was not separated by a run. The power row holds at tt.
+logic_supply. The rail capacitor's gate leakage flows only while the rail is on. A block deck
+of logic_supply (outside CI, schematic) put it at 2.3 uA at tt, 0.19 uA at ss and 23.5 uA at
+ff, about 31 uW at 1.32 V, which accounts for the rise; it was not separated in the macro
+itself. The power row holds at tt.
 
 Noise figures are estimates. ngspice's devices are silent in transient, so the comparator's
 noise comes from .noise with the comparator held in its integration phase, integrated up to
