@@ -83,3 +83,10 @@ dnl-streams: rtl layout
 .PHONY: rail-corners
 rail-corners: rtl logic-netlist
 	signoff sim $(CONFIG) rail --corner ss,ff --out build/rail_corners
+
+# a near-Nyquist full-scale sine on the whole macro beside the model, outside CI; PHASE is a
+# share of the record's bin spacing (0, 0.25, 0.5 or 0.75)
+.PHONY: sine
+PHASE ?= 0
+sine: rtl layout
+	signoff sim $(CONFIG) sine --corner $(CORNER) --at phase=$(PHASE) --out build/sine/$(CORNER)_phase$(PHASE)

@@ -53,7 +53,9 @@ cdone done_late 0 20p
 xdut vdd 0 vref vcm vin clk pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 + valid ready trim5 trim4 trim3 trim2 trim1 trim0 hurrywake
 
-.tran 1n 12u
+* A 0.3 ns maximum step, since whole-macro runs at ss with 1 ns stopped with 'timestep too
+* small' while the comparator regenerated on a clear input.
+.tran 1n 12u 0 0.3n
 
 * make plots runs this bench with wake_plot=1 (signoff sim --at), which lands after this default
 .param wake_plot=0

@@ -216,7 +216,7 @@ the drawn array, the model and the CI budget were checked by hand against their 
      - The kit's density rules fail on a lone array of 81% Metal5.
      - low
      - None needed. Density is left to the chip, since the array is no finished tile.
-     - README, Layout
+     - design notes, Layout
    * - 24
      - clk and pd were fed from ideal sources without source impedance.
      - low
@@ -229,7 +229,7 @@ Third review
 The landings that drew the array and added the model, the logic's bench, the flow and the
 datasheet were reviewed by reading their benches, model and RTL and by one full CI run of a clean
 clone of commit 2acf0de, and the switched logic supply was then read against the specification
-by hand calculation. Finding 34 is not yet carried in this table.
+by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -322,12 +322,24 @@ by hand calculation. Finding 34 is not yet carried in this table.
      - low
      - None in the flow: the routed netlist is checked.
      - flow_input_antennas (flow bench, count of antenna cells on those inputs)
+   * - 34
+     - The sampler bench's track time constant spreads by 0.26 ns over the input at ss, taken
+       from steps, while the lag that the model reads from a full-scale 490 kHz sine spans
+       13.39 to 13.96 ns over the input range there. That spread is worth about -61 dB of
+       distortion and holds the model's lowest SNDR at ss to 57.93 dB against the 59 dB stretch.
+     - low
+     - The bottom-plate TGs are 1.5 times wider (0.75 um of NMOS and 0.495 um of PMOS a unit at
+       L = 0.18 um) with their gate drivers scaled alike. The model now reads the lag at every
+       level from an ac deck (finding 41), where the spread at ss is 1.37 ns, and the wider TGs
+       take it to 0.89 ns and the lowest SNDR at ss from 55.86 to 57.73 dB (signoff sim of the
+       model bench at ss, extracted array).
+     - sndr_model and sndr_model_stretch at ss; the sampler bench's rows at every corner
 
-Findings from the model, the logic's benches and the flow
----------------------------------------------------------
+Review of the steps beyond the specification
+--------------------------------------------
 
-These came from the runs that built the model, the logic's benches and the flow, each named in
-the last column.
+The plan's steps beyond the specification and the comparator's layout were read against the
+specification, the landed design and the budgets, by hand calculation and with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +351,120 @@ the last column.
      - Fix
      - Covered by
    * - 35
+     - A mode that keeps the trim code through power-down needs six always-on flip-flops on
+       the pin clock, which may run in power-down. They draw about 0.9 uA each at ff, 1.32 V
+       and 95 C, so the pd row would read about 7.9 uA, and nothing clears their valid flag
+       when the chip powers up with pd high, so a random kept code (000000 is about -43 mV)
+       can come out of the first wake.
+     - high
+     - The mode is dropped.
+     - None needed
+   * - 36
+     - A kept trim code is wrong after a change of temperature. At ss the trim step grows 1.55
+       times from -40 C to 95 C and the top plate's pedestal 1.40 times, so a 1-sigma die
+       searched cold and woken hot is left at +2.1 mV, outside the 2 mV row.
+     - medium
+     - The mode is dropped. A refined search around a kept code would save only 3 of the 8
+       trim cycles.
+     - None needed
+   * - 37
+     - Gating the clock of the trim, data and DAC registers alone leaves about 54 uW of logic
+       power, because the synchroniser, state, counter, result and control flip-flops take
+       about 25 uW. Enables written as the decision cycles miss the MSB load, the clear in cycle
+       14, the IDLE load of 32 and the data load, which would break the codes and the trim.
+     - medium
+     - Not built yet. The plan gates every group of flip-flops, each enable taken from the
+       RTL's own write conditions, with the target of 36 uW from a count of flip-flops clocked
+       at each edge.
+     - Not built yet. The logic bench, the reset test and the rail bench will hold the
+       function, and the flow's power at 1 MS/s the figure.
+   * - 38
+     - The trim step at ss is 0.63 mV on a schematic with no wire load on the comparator's
+       integrating nodes, against the 0.6 mV row. Joining about 100 MIM top plates a node
+       adds an estimated 20 to 30 fF, which takes the step to about 0.55 mV. Once the
+       comparator is drawn, the trim fault patched into the schematic would no longer reach
+       the extracted netlist.
+     - medium
+     - An estimated 25 fF on xa and on xb, typed into the comparator by its generator. No count
+       of fixed units then kept 10% margin at both ss and ff, since the ff step stayed 2.05
+       times the ss step. The input pair is now 32 um wide, closer to weak inversion, which
+       takes the ratio to 1.84, with one fixed unit a side. The generator and the drawing
+       script will read one description of the banks when the comparator is drawn.
+     - trim_step rows at every corner (comparator bench, schematic with the 25 fF: 0.67 to
+       0.71 mV at ss, 0.99 to 1.03 mV at tt, 1.18 to 1.24 mV at ff); trim_wrong_node
+   * - 39
+     - Two cores for 120 minutes give about 240 CPU minutes on the slower host, less the serial
+       tail of the offset samples, while the CPU budget was 370 minutes and the rail bench and
+       later benches were not priced.
+     - medium
+     - The target becomes 200 CPU minutes on the slower host with the step that merges the
+       macro, model and agreement benches; until then the budget stays at 370 CPU minutes, and
+       every new bench is priced before it lands.
+     - CPU minutes printed by .ci/run; ci_time stays pending until the target is met
+
+Held-out runs against the model
+-------------------------------
+
+The review then ran the model against the transistors outside CI. The model's sampler deck was
+run at ss with the input held at DC in place of the sine, and the whole macro converted a
+full-scale sine near Nyquist at tt and ss, with the sampling instants read from the top-plate
+switch's control, beside the model on the same tone with its nominal array and no noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The model's pedestal for a moving input came from pairs of sine samples of opposite
+       slope. At ss it read -5.87, -5.81 and -7.44 mV at 0.038, 0.5 and 0.962 V, while the same
+       deck with the input held at those levels gives -6.44, -6.68 and -6.83 mV. Applied to DC
+       inputs, this bows the model's DC codes by about 0.9 mV at mid-scale, and it read 1 LSB
+       high at codes 513 and 510 at ss.
+     - medium
+     - The pedestal of a moving input is the held deck's, at five DC levels. The lag comes from an
+       ac deck of the tracking sampler (finding 41), with an offset and a term even in the
+       slope from the sine's pairs less the DC pedestal, and the lag squared times the input's
+       curvature, which is 0.86 mV at either end of the tone.
+     - model_agreement with margin_lsb; unit tests of the sampler terms (known terms given back, a swapped slope and missing samples fail)
+   * - 41
+     - On a full-scale 468.75 kHz sine at ss, four records of 32 conversions of the whole macro
+       (extracted array, no mismatch) gave 56.27 to 59.04 dB, 0.41 LSB rms beyond quantisation,
+       while the model gives 58.44 dB and 0.32 LSB rms. The transistors' error power is 1.6
+       times the model's, so the model reads about 1.3 dB high, and the transistors' lowest
+       SNDR of 20 draws at ss would be about 56.6 dB where the model signs off 57.93 dB.
+     - medium
+     - @@41@@
+     - @@41c@@
+   * - 42
+     - Two of those records stopped with 'timestep too small' while the comparator regenerated
+       on a clear input, after the time step had grown to its 1 ns maximum. A 0.3 ns maximum
+       step carried both through and left the third record's codes unchanged. The macro
+       bench's six conversions do not meet the stop, but a longer whole-macro run can.
+     - medium
+     - @@42@@
+     - @@42c@@
+
+Findings from the model, the logic's benches and the flow
+---------------------------------------------------------
+
+These came from the runs that built the model, the logic's benches and the flow, each named in
+the last column. They are numbered R1 to R6, apart from the reviews' findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
      - The plan gave the logic and its clock gate 0.5 uA in power-down. The synthesised logic,
        simulated as the kit's cells at ff, 1.32 V and 95 C, leaks 3.3 uA, so the pd bench reads
        4.5 uA against 2 uA.
@@ -346,35 +472,35 @@ the last column.
      - None yet. The logic's supply must be switched off while pd is high, with its outputs
        held at their power-down values.
      - pd bench with the logic's cells; pd_current pending
-   * - 36
+   * - R2
      - A plain AND gate on the clock can cut a clock pulse short when the asynchronous pd
        changes while clk is high.
      - medium
      - The clock gate is the kit's latch-based sg13g2_lgcp_1, whose enable passes only while
        clk is low.
      - flow bench (the cell is the first the clock meets); logic bench, pd in a conversion
-   * - 37
+   * - R3
      - The model leaves out the comparator's kickback on the floating top plate, so its trim
        residual can differ from the transistors' by up to one step, and it reads 0 to 1 LSB
        above them at the six DC inputs.
      - low
      - None. The agreement row holds at 1 LSB at tt and ff.
      - model_agreement
-   * - 38
+   * - R4
      - A sampler term fitted as a quadratic pedestal and lag missed single samples by 0.57 mV
        at ss.
      - low
      - The model reads a table of the pedestal and the lag at the nine levels of a sine sampled
        at sixteen phases.
      - unit tests of the table; sndr_model and model_agreement
-   * - 39
+   * - R5
      - In simulation the logic's reset acts on an edge, so outputs stay unknown while pd is high
        from time zero. In silicon the reset is a level.
      - low
      - None in the logic. The reset test raises pd from an unknown value, and the model's
        driver waits for ready.
      - logic_reset
-   * - 40
+   * - R6
      - The routed logic draws 72 uW at 16 MHz, most of it clock power of its 51 flip-flops,
        against the plan's 5 uW for the clock gate and buffers.
      - low

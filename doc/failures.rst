@@ -81,9 +81,25 @@ Trim
   xb changed with the code, and the step with it. Every trim unit is now a unit over a second
   unit to ground, switched at the lower plate so that it moves half a unit, and the complement
   of each bit switches the same units onto xa. The sum of the two nodes is then the same at
-  every code. 35 fixed units a side and a 0.5 kohm resistor in the tail's source, which holds
-  the pair's current down at ff where the step was largest, give steps of 1.03 to 1.06 mV at tt,
-  0.63 to 0.69 mV at ss and 1.28 to 1.32 mV at ff (comparator bench, schematic).
+  every code. A 0.5 kohm resistor in the tail's source holds the pair's current down at ff,
+  where the step was largest. With 35 fixed units a side this gave steps of 1.03 to 1.06 mV at
+  tt, 0.63 to 0.69 mV at ss and 1.28 to 1.32 mV at ff (comparator bench, schematic).
+- **With an estimated 25 fF of wiring on xa and xb, no count of fixed units kept 10% margin on
+  the trim-step rows at both ss and ff.** The load took the ss step to 0.58 to 0.60 mV with 35
+  fixed units. The ff step stayed about 2.05 times the ss step whatever the fixed units or the
+  tail resistor (a tail resistor of twice the length lowered both alike), while the window of
+  0.66 to 1.26 mV allows 1.91. 24 fixed units gave 0.635 mV at ss and 1.299 mV at ff, about 6%
+  and 7% of margin. The step follows the pair's Id/gm, which in strong inversion grows with
+  the tail current (about three times higher at ff than at ss) and falls with mobility. The
+  pair is now 32 um wide at L = 0.5 um, closer to weak inversion, with one fixed unit a side:
+  the ratio falls to 1.84 and the steps are 0.67 to 0.71 mV at ss, 0.99 to 1.03 mV at tt and
+  1.18 to 1.24 mV at ff (comparator bench, schematic, with the 25 fF). 48 um gave 1.80 but
+  steps of 0.44 mV at ss, which no fixed count can raise, and 24 um gave 1.85.
+- **The 25 fF could not live in spice/wires.sp as a subcircuit that the comparator calls.**
+  signoff takes a cell's subcircuits only from the cell's own file, so the run stopped with no
+  .subckt for it. scripts/gen_comparator.py types the two capacitors into the comparator. They
+  must leave the generator when the comparator is drawn, since its extraction then carries the
+  wiring and LVS has no such devices.
 
 Sampler
 -------
@@ -242,7 +258,7 @@ Run time
      minutes a sample at tt on this host, and in the CI run of commit 0e89eb4 4.3 minutes a
      sample from the run folders over the three corners, every trim code of the 30 samples as
      before. Three of its 60 offsets, all at ss, moved by 0.11 to 0.12 mV, more than the
-     search's 0.1 mV; the README's run-time section gives the comparison.
+     search's 0.1 mV; the run-time notes (doc/run_time.md) give the comparison.
   5. The same with the windows one conversion later, to see whether the bias still settles in
      the first conversion after ready: at ss, seven samples, every figure within 0.03 mV of
      attempt 4's, at 5.9 to 6.2 CPU minutes a sample against 4.1 for attempt 4 at ss, so the

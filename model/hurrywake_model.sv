@@ -30,13 +30,18 @@ module hurrywake_model (
     real trim_pedestal_mv = 0.0;        // top plate opened over grounded bottom plates
     real drift_mv_per_us = 0.0;         // top plate's drift while it floats
     localparam int POINTS = 16;
-    int  error_points = 0;              // sampled error against vin, a table read at its levels
-    real error_level [POINTS];
-    real pedestal_mv [POINTS];          // error at zero slope
-    real lag_ns [POINTS];               // lag behind the sampling instant
+    localparam int LAG_POINTS = 64;
     int  held_points = 0;               // sampled error of an input held at DC, at its levels
     real held_level [POINTS];
     real held_pedestal_mv [POINTS];
+    int  lag_points = 0;                // small-signal lag of the tracking sampler, at its levels
+    real lag_level [LAG_POINTS];
+    real lag_ns [LAG_POINTS];
+    real lag_shift = 0.0;               // lags back to the level whose lag a moving input takes
+    int  sine_points = 0;               // terms of the sine's sampled error beyond that lag
+    real sine_level [POINTS];
+    real offset_ns [POINTS];            // added to the lag
+    real even_ns2_per_mv [POINTS];      // times the slope squared
     real first_extra_mv = 0.0;          // first sample after wake-up, beyond a held input's error
     real first_level = 0.98;            // input of that step
     real ready_delay_ns = 1000.0;       // bias start-up, not measured by the model bench
@@ -106,22 +111,6 @@ module hurrywake_model (
             if ($value$plusargs({"units_", name, "=%d"}, count)) units[plate] = count;
             if ($value$plusargs({"wiring_", name, "=%f"}, value)) wiring_ff[plate] = value;
         end
-        void'($value$plusargs("error_points=%d", error_points));
-        if (error_points > POINTS) $fatal(1, "hurrywake_model: more than %0d error points", POINTS);
-        for (int point = 0; point < error_points; point++) begin
-            real value;
-            if (!$value$plusargs($sformatf("error_level%0d=%%f", point), value))
-                $fatal(1, "hurrywake_model: no error_level%0d", point);
-            error_level[point] = value;
-            if (!$value$plusargs($sformatf("pedestal%0d_mv=%%f", point), value))
-                $fatal(1, "hurrywake_model: no pedestal%0d_mv", point);
-            pedestal_mv[point] = value;
-            if (!$value$plusargs($sformatf("lag%0d_ns=%%f", point), value))
-                $fatal(1, "hurrywake_model: no lag%0d_ns", point);
-            lag_ns[point] = value;
-            if (point > 0 && error_level[point] <= error_level[point - 1])
-                $fatal(1, "hurrywake_model: error levels not rising at %0d", point);
-        end
         void'($value$plusargs("held_points=%d", held_points));
         if (held_points > POINTS) $fatal(1, "hurrywake_model: more than %0d held points", POINTS);
         for (int point = 0; point < held_points; point++) begin
@@ -134,6 +123,36 @@ module hurrywake_model (
             held_pedestal_mv[point] = value;
             if (point > 0 && held_level[point] <= held_level[point - 1])
                 $fatal(1, "hurrywake_model: held levels not rising at %0d", point);
+        end
+        void'($value$plusargs("lag_shift=%f", lag_shift));
+        void'($value$plusargs("lag_points=%d", lag_points));
+        if (lag_points > LAG_POINTS) $fatal(1, "hurrywake_model: more than %0d lag points", LAG_POINTS);
+        for (int point = 0; point < lag_points; point++) begin
+            real value;
+            if (!$value$plusargs($sformatf("lag_level%0d=%%f", point), value))
+                $fatal(1, "hurrywake_model: no lag_level%0d", point);
+            lag_level[point] = value;
+            if (!$value$plusargs($sformatf("lag%0d_ns=%%f", point), value))
+                $fatal(1, "hurrywake_model: no lag%0d_ns", point);
+            lag_ns[point] = value;
+            if (point > 0 && lag_level[point] <= lag_level[point - 1])
+                $fatal(1, "hurrywake_model: lag levels not rising at %0d", point);
+        end
+        void'($value$plusargs("sine_points=%d", sine_points));
+        if (sine_points > POINTS) $fatal(1, "hurrywake_model: more than %0d sine points", POINTS);
+        for (int point = 0; point < sine_points; point++) begin
+            real value;
+            if (!$value$plusargs($sformatf("sine_level%0d=%%f", point), value))
+                $fatal(1, "hurrywake_model: no sine_level%0d", point);
+            sine_level[point] = value;
+            if (!$value$plusargs($sformatf("offset%0d_ns=%%f", point), value))
+                $fatal(1, "hurrywake_model: no offset%0d_ns", point);
+            offset_ns[point] = value;
+            if (!$value$plusargs($sformatf("even%0d_ns2_per_mv=%%f", point), value))
+                $fatal(1, "hurrywake_model: no even%0d_ns2_per_mv", point);
+            even_ns2_per_mv[point] = value;
+            if (point > 0 && sine_level[point] <= sine_level[point - 1])
+                $fatal(1, "hurrywake_model: sine levels not rising at %0d", point);
         end
         draw_array(1'b0);
     end
@@ -176,24 +195,28 @@ module hurrywake_model (
         .ready      (ready)
     );
 
-    // INPUT SLOPE
+    // INPUT SLOPE AND CURVATURE
     // An input that has not moved for 10 ns counts as DC, so a step long before the sampling
     // instant is not taken for a slope.
-    real      vin_last, vin_before;
-    realtime  time_last, time_before;
+    real      vin_last, vin_before, vin_earlier;
+    realtime  time_last, time_before, time_earlier;
 
     initial begin
         vin_last = 0.0;
         vin_before = 0.0;
+        vin_earlier = 0.0;
         time_last = -1.0e9;
         time_before = -2.0e9;
+        time_earlier = -3.0e9;
     end
 
     always @(vin) begin
-        vin_before  = vin_last;
-        time_before = time_last;
-        vin_last    = vin;
-        time_last   = $realtime;
+        vin_earlier  = vin_before;
+        time_earlier = time_before;
+        vin_before   = vin_last;
+        time_before  = time_last;
+        vin_last     = vin;
+        time_last    = $realtime;
     end
 
     function automatic bit input_held();
@@ -205,14 +228,25 @@ module hurrywake_model (
         return (vin_last - vin_before) / (time_last - time_before);
     endfunction
 
+    function automatic real curvature_v_per_ns2();
+        if (input_held() || time_before - time_earlier > 10.0) return 0.0;
+        return 2.0 * ((vin_last - vin_before) / (time_last - time_before)
+                      - (vin_before - vin_earlier) / (time_before - time_earlier)) / (time_last - time_earlier);
+    endfunction
+
     // SAMPLER
     // The held charge is written as the input it stands for. The top-plate switch opens the
     // plate either over tracking TGs (a sample) or over bottom plates held at ground (the trim
     // search), and tracking is read before the clock edge that opens it.
-    // An input held at DC takes the error measured at DC. A moving input takes the sine's table,
-    // whose pedestal also carries the tracking error of the sine's curvature, which a DC input
-    // does not have (about 0.4 mV at either end of the full-scale 490 kHz tone, model bench's
-    // sampler and held decks at tt, extracted array).
+    // The sampled error is the pedestal of an input held at DC, less the lag times the slope,
+    // plus a term even in the slope and the lag squared times the input's curvature. The lag is
+    // the small-signal lag of the lag deck at the level that the input had lag_shift lags
+    // earlier, plus an offset from the sine's pairs of opposite slope. At ss that lag peaks
+    // 1.4 ns high within 0.1 V of 0.6 V, where both devices of each TG are near threshold, and a
+    // moving input meets the peak early or late by its slope (model bench's lag and sampler
+    // decks at ss, extracted array). The curvature's term, 0.86 mV at either end of the
+    // full-scale 490 kHz tone there, holds the tone's peaks off the end codes as the
+    // transistors do.
     real sample;
     realtime opened;                    // when the top plate last opened
     logic tracking_before_edge;
@@ -220,25 +254,11 @@ module hurrywake_model (
 
     always @(posedge clk) tracking_before_edge = track;
 
-    // linear between the table's levels, its end values beyond them
-    function automatic real table_value(input real level, input bit lag);
-        int last, point;
-        real fraction;
-        last = error_points - 1;
-        if (error_points == 0) return 0.0;
-        if (level <= error_level[0]) return lag ? lag_ns[0] : pedestal_mv[0];
-        if (level >= error_level[last]) return lag ? lag_ns[last] : pedestal_mv[last];
-        point = 0;
-        while (level > error_level[point + 1]) point++;
-        fraction = (level - error_level[point]) / (error_level[point + 1] - error_level[point]);
-        if (lag) return lag_ns[point] + fraction * (lag_ns[point + 1] - lag_ns[point]);
-        return pedestal_mv[point] + fraction * (pedestal_mv[point + 1] - pedestal_mv[point]);
-    endfunction
-
     // linear between the held levels, its end values beyond them
     function automatic real held_value(input real level);
         int last, point;
         last = held_points - 1;
+        if (held_points == 0) return 0.0;
         if (level <= held_level[0]) return held_pedestal_mv[0];
         if (level >= held_level[last]) return held_pedestal_mv[last];
         point = 0;
@@ -247,13 +267,45 @@ module hurrywake_model (
                * (held_pedestal_mv[point + 1] - held_pedestal_mv[point]);
     endfunction
 
+    // linear between the lag levels, its end values beyond them
+    function automatic real small_lag(input real level);
+        int last, point;
+        last = lag_points - 1;
+        if (lag_points == 0) return 0.0;
+        if (level <= lag_level[0]) return lag_ns[0];
+        if (level >= lag_level[last]) return lag_ns[last];
+        point = 0;
+        while (level > lag_level[point + 1]) point++;
+        return lag_ns[point] + (level - lag_level[point]) / (lag_level[point + 1] - lag_level[point])
+               * (lag_ns[point + 1] - lag_ns[point]);
+    endfunction
+
+    // offset, or the even term, linear between the sine levels and its end values beyond them
+    function automatic real sine_value(input real level, input bit even);
+        int last, point;
+        real fraction;
+        last = sine_points - 1;
+        if (sine_points == 0) return 0.0;
+        if (level <= sine_level[0]) return even ? even_ns2_per_mv[0] : offset_ns[0];
+        if (level >= sine_level[last]) return even ? even_ns2_per_mv[last] : offset_ns[last];
+        point = 0;
+        while (level > sine_level[point + 1]) point++;
+        fraction = (level - sine_level[point]) / (sine_level[point + 1] - sine_level[point]);
+        if (even) return even_ns2_per_mv[point] + fraction * (even_ns2_per_mv[point + 1] - even_ns2_per_mv[point]);
+        return offset_ns[point] + fraction * (offset_ns[point + 1] - offset_ns[point]);
+    endfunction
+
     always @(posedge topsw_open) begin
         opened = $realtime;
         if (tracking_before_edge) begin
-            real level, error_mv;
+            real level, slope_mv_per_ns, lag, error_mv;
             level = vin;
-            if (held_points > 0 && input_held()) error_mv = held_value(level);
-            else error_mv = table_value(level, 1'b0) - table_value(level, 1'b1) * slope_v_per_ns() * 1000.0;
+            slope_mv_per_ns = slope_v_per_ns() * 1000.0;
+            lag = small_lag(level - lag_shift * small_lag(level) * slope_mv_per_ns / 1000.0)
+                + sine_value(level, 1'b0);
+            error_mv = held_value(level) - lag * slope_mv_per_ns
+                     + sine_value(level, 1'b1) * slope_mv_per_ns * slope_mv_per_ns
+                     + lag * lag * curvature_v_per_ns2() * 1000.0;
             if (first_after_wake) error_mv += first_extra_mv * level / first_level;
             first_after_wake = 1'b0;
             sample = level + error_mv / 1000.0;

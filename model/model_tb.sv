@@ -108,6 +108,45 @@ module model_tb;
                 $fwrite(out, "code_%0d = %0d\n", index + 1, data);
                 if (index < 5) vin = inputs[index + 1];
             end
+
+        // SINE RECORD
+        // the whole-macro sine deck's pd release and tone on the same clock, at the nominal
+        // array, each code written with its sampling instant (the top plate opening)
+        end else if (mode == "sine") begin
+            real     start_ns, phase_rad, release_ns;
+            realtime sampled_ns;
+            longint  whole_ns;
+            int      conversions;
+            if (!$value$plusargs("tone_hz=%f", tone_hz)) $fatal(1, "model_tb: no +tone_hz");
+            if (!$value$plusargs("tone_start_ns=%f", start_ns)) $fatal(1, "model_tb: no +tone_start_ns");
+            if (!$value$plusargs("tone_phase_rad=%f", phase_rad)) $fatal(1, "model_tb: no +tone_phase_rad");
+            if (!$value$plusargs("release_ns=%f", release_ns)) $fatal(1, "model_tb: no +release_ns");
+            if (!$value$plusargs("conversions=%d", conversions)) $fatal(1, "model_tb: no +conversions");
+            model.draw_array(1'b0);
+
+            // A 0.25 ns grid holds every clock edge, so the model reads the tone's value and
+            // slope at the edge itself.
+            fork
+                forever begin
+                    vin = model.vref / 2.0 + model.vref / 2.0
+                        * $sin(2.0 * PI * tone_hz * ($realtime - start_ns) * 1.0e-9 + phase_rad);
+                    #0.25;
+                end
+            join_none
+
+            #(release_ns);
+            pd = 1'b0;
+            wait (ready);
+            $fwrite(out, "ready_ns = %.4f\n", $realtime);
+            $fwrite(out, "trim_code = %0d\n", trim);
+            for (int conversion = 1; conversion <= conversions; conversion++) begin
+                @(posedge model.topsw_open);
+                sampled_ns = $realtime;
+                @(posedge valid);
+                #1;
+                whole_ns = $rtoi(sampled_ns);
+                $fwrite(out, "conversion %0d %0d %0d %.6f\n", conversion, data, whole_ns, sampled_ns - whole_ns);
+            end
         end else begin
             $fatal(1, "model_tb: unknown mode %s", mode);
         end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """The model's command bench: block runs at the corner, then the model's DNL draws and tone records."""
+import cmath
 import concurrent.futures
 import math
 import os
@@ -18,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PLATES = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "b8", "b9", "bt"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^\s*sample\s+(\d+)\s+(\w+)\s*=\s*(\S+)\s*$")
+PHASOR = re.compile(r"^\s*point\s+(\d+)\s+(\w+)\s+(\S+)\s+(\S+)\s*$")
 NGSPICE_FAILURES = ("simulation(s) aborted", "timestep too small", "error:", "fatal error", "cannot recover")
 
 DNL_DRAWS = 1000
@@ -29,7 +31,16 @@ SAMPLER_TONE_HZ = 490e3
 SAMPLER_SINE_SAMPLES = 16
 SAMPLER_FIRST_LEVEL = 0.98
 SAMPLER_TRIM_READS_NS = (93.75, 440.0)  # the sampler deck's reads after the top plate opens
-HELD_LEVELS = (0.02, 0.5, 0.98)
+# Five held levels, since a nine-level copy of the held deck at ff (extracted array, outside CI)
+# has shown a bow of 0.23 mV between 0.02 and 0.5 V, which five levels read to 0.04 mV.
+HELD_LEVELS = (0.02, 0.2, 0.5, 0.8, 0.98)
+LAG_POINTS = 41                 # the lag deck's dc levels, 25 mV apart
+LAG_STEP_V = 0.025
+# A moving input takes the small-signal lag of the level that it had 1.5 lags earlier, since the
+# plates trail it by one lag and their lag answers a change of level about a lag late. With the
+# lag deck at ss this reads a 32-phase copy of the sampler deck (extracted array, outside CI) to
+# 0.008 mV rms beyond a sine fit, against 0.074 mV at one lag.
+LAG_SHIFT = 1.5
 KICK_WINDOW_MV = 4.0            # the kickback deck's search at code 32, either side of zero
 KICK_UPPER_CODE = 40
 KICK_UPPER_WINDOW_MV = (4.0, 12.0)  # its search there, above the code-32 threshold
@@ -117,6 +128,30 @@ def read_samples(text, count, source):
             if node not in samples.get(index, {}):
                 raise BenchError(f"{source}: missing sample {index} {node}")
     return [samples[index] for index in range(count)]
+
+
+def read_phasors(text, count, source):
+    """Every node's ac phasor at each level of the lag deck, as points[index][node]."""
+    points = {}
+    for line in text.splitlines():
+        match = PHASOR.match(line)
+        if not match:
+            continue
+        index, node = int(match.group(1)), match.group(2)
+        try:
+            value = complex(float(match.group(3)), float(match.group(4)))
+        except ValueError:
+            raise BenchError(f"{source}: unreadable value in: {line.strip()}")
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise BenchError(f"{source}: point {index} {node} is {value}")
+        if node in points.setdefault(index, {}):
+            raise BenchError(f"{source}: point {index} {node} printed twice")
+        points[index][node] = value
+    for index in range(count):
+        for node in ["top", "vcm"] + PLATES:
+            if node not in points.get(index, {}):
+                raise BenchError(f"{source}: missing point {index} {node}")
+    return [points[index] for index in range(count)]
 
 
 # ARRAY
@@ -224,33 +259,88 @@ def sine_references(vref, count):
     return references
 
 
-def error_table(levels, slopes, errors_mv):
-    """Sampled error against vin as rising (level, pedestal mV, lag ns), with error = pedestal -
-    lag * slope. Samples of one level on slopes of both signs give both terms, and a lone sample
-    at zero slope gives its pedestal and takes the lag of the nearest level."""
-    if not (len(levels) == len(slopes) == len(errors_mv)) or not levels:
+def sine_curvature(level, vref):
+    """Second derivative in V/ns^2 of the sampler deck's sine at a level."""
+    omega = 2.0 * math.pi * SAMPLER_TONE_HZ * 1e-9
+    return -omega ** 2 * (level - vref / 2.0)
+
+
+def curvature_error_mv(lag_ns, curvature):
+    """Tracking error of the input's curvature behind a first-order lag, lag^2 times v''."""
+    return lag_ns ** 2 * curvature * 1000.0
+
+
+def lag_table(log, array):
+    """Small-signal lag of the tracking sampler at each dc level of the lag deck, as rising
+    (level, lag ns), from the phase of the held charge's phasor at the sampler deck's tone."""
+    held = sampled_inputs(read_phasors(log, LAG_POINTS, "lag"), array)
+    table = []
+    for index, phasor in enumerate(held):
+        lag = -cmath.phase(phasor) / (2.0 * math.pi * SAMPLER_TONE_HZ) * 1e9
+        if not 0.0 < lag < 1000.0:
+            raise BenchError(f"lag: {lag:.3f} ns at {index * LAG_STEP_V:.3f} V")
+        table.append((index * LAG_STEP_V, lag))
+    return table
+
+
+def moving_lag(lags, level, slope_mv_per_ns):
+    """A moving input's lag, the small-signal lag at the level that the input had LAG_SHIFT lags earlier."""
+    small = table_value(lags, level, 1)
+    return table_value(lags, level - LAG_SHIFT * small * slope_mv_per_ns / 1000.0, 1)
+
+
+def error_table(levels, slopes, curvatures, errors_mv, held, lags):
+    """Terms of the sampled error against vin beyond the held pedestal and the moving input's
+    small-signal lag, as rising (level, lag offset ns, even ns^2/mV), with error = pedestal -
+    (lag + offset) * slope + even * slope^2 + (lag + offset)^2 * curvature (slope in mV/ns).
+    Two samples of one level on slopes of both signs give both terms, and a lone sample at zero
+    slope takes those of the nearest level."""
+    if not (len(levels) == len(slopes) == len(curvatures) == len(errors_mv)) or not levels:
         raise BenchError("sampled errors and their references differ in number")
+    if not held or not lags:
+        raise BenchError("no held pedestal or small-signal lag")
     groups = {}
-    for level, slope, error in zip(levels, slopes, errors_mv):
-        groups.setdefault(round(level, 9), []).append((slope, error))
+    for level, slope, curvature, error in zip(levels, slopes, curvatures, errors_mv):
+        groups.setdefault(round(level, 9), []).append((slope * 1000.0, curvature, error - table_value(held, level, 1)))
     table = []
     for level in sorted(groups):
         points = groups[level]
         if len(points) == 2 and points[0][0] * points[1][0] < 0:
-            (slope_a, error_a), (slope_b, error_b) = points
-            lag = (error_b - error_a) / (1000.0 * (slope_a - slope_b))
-            table.append([level, error_a + lag * slope_a * 1000.0, lag])
-        elif len(points) == 1 and abs(points[0][0]) < 1e-12:
-            table.append([level, points[0][1], None])
+            # the curvature's term is a few tenths of a mV, so a few passes settle the offset
+            (slope_a, curvature, rest_a), (slope_b, _, rest_b) = points
+            lag_a, lag_b = moving_lag(lags, level, slope_a), moving_lag(lags, level, slope_b)
+            offset = 0.0
+            for _ in range(6):
+                bent_a = rest_a - curvature_error_mv(lag_a + offset, curvature)
+                bent_b = rest_b - curvature_error_mv(lag_b + offset, curvature)
+                beyond_a, beyond_b = bent_a + lag_a * slope_a, bent_b + lag_b * slope_b
+                offset = (beyond_a * slope_b ** 2 - beyond_b * slope_a ** 2) / (slope_a * slope_b * (slope_a - slope_b))
+            even = (beyond_a + offset * slope_a) / slope_a ** 2
+            if not min(lag_a, lag_b) + offset > 0:
+                raise BenchError(f"the samples at {level:.4f} V lead the input by {-(lag_a + offset):.3f} ns")
+            table.append([level, offset, even])
+        elif len(points) == 1 and abs(points[0][0]) < 1e-9:
+            table.append([level, None, None])
         else:
-            raise BenchError(f"the samples at {level:.4f} V give no pedestal and lag")
-    known = [(row[0], row[2]) for row in table if row[2] is not None]
+            raise BenchError(f"the samples at {level:.4f} V give no lag")
+    known = [row for row in table if row[1] is not None]
     if not known:
         raise BenchError("no sample on a slope")
     for row in table:
-        if row[2] is None:
-            row[2] = min(known, key=lambda item: abs(item[0] - row[0]))[1]
+        if row[1] is None:
+            row[1:] = min(known, key=lambda item: abs(item[0] - row[0]))[1:]
     return [tuple(row) for row in table]
+
+
+def end_residual_mv(levels, slopes, curvatures, errors_mv, held, lags, table):
+    """Largest error of the zero-slope samples beyond the held pedestal and the curvature's term."""
+    residuals = [error - table_value(held, level, 1)
+                 - curvature_error_mv(table_value(lags, level, 1) + table_value(table, level, 1), curvature)
+                 for level, slope, curvature, error in zip(levels, slopes, curvatures, errors_mv)
+                 if abs(slope) < 1e-12]
+    if not residuals:
+        raise BenchError("no sample at zero slope")
+    return max(residuals, key=abs)
 
 
 def table_value(table, level, column):
@@ -269,10 +359,10 @@ def held_table(log, array):
     return [(level, (value - level) * 1000.0) for level, value in zip(HELD_LEVELS, held)]
 
 
-def sampler(log, array, vref, held):
+def sampler(log, array, vref, held, lags):
     """Top plate over grounded plates in the trim search as it opens and its drift while it
-    floats, the sampled error against vin of the sine, and the extra error of the first sample
-    after wake-up beyond a held input's."""
+    floats, the terms of the sine's sampled error beyond the held pedestal and the small-signal
+    lag, and the extra error of the first sample after wake-up beyond a held input's."""
     count = SAMPLER_SINE_SAMPLES + 1
     figures = read_figures(log, ["trim_first_mv", "trim_pedestal_mv"], "sampler")
     first_ns, last_ns = SAMPLER_TRIM_READS_NS
@@ -281,14 +371,17 @@ def sampler(log, array, vref, held):
     references = sine_references(vref, SAMPLER_SINE_SAMPLES)
     levels = [level for level, _ in references]
     slopes = [slope for _, slope in references]
+    curvatures = [sine_curvature(level, vref) for level in levels]
     errors_mv = [(value - level) * 1000.0 for value, level in zip(values[1:], levels)]
-    table = error_table(levels, slopes, errors_mv)
+    table = error_table(levels, slopes, curvatures, errors_mv, held, lags)
     level = SAMPLER_FIRST_LEVEL
     first_error_mv = (values[0] - level) * 1000.0
     return {
         "trim_pedestal_mv": figures["trim_first_mv"] - drift_mv_per_ns * first_ns,
         "drift_mv_per_us": drift_mv_per_ns * 1000.0,
         "error_table": table,
+        "lag_table": lags,
+        "end_residual_mv": end_residual_mv(levels, slopes, curvatures, errors_mv, held, lags, table),
         "held_table": held,
         "first_error_mv": first_error_mv,
         "first_extra_mv": first_error_mv - table_value(held, level, 1),
@@ -316,10 +409,15 @@ def plusargs(parameters):
         args.append(f"+{name}={comparator_terms[name]:.6f}")
     for name in ("trim_pedestal_mv", "drift_mv_per_us", "first_extra_mv", "first_level"):
         args.append(f"+{name}={sampler_terms[name]:.6f}")
+    lags = sampler_terms["lag_table"]
+    args += [f"+lag_shift={LAG_SHIFT:.6f}", f"+lag_points={len(lags)}"]
+    for point, (level, lag) in enumerate(lags):
+        args += [f"+lag_level{point}={level:.6f}", f"+lag{point}_ns={lag:.6f}"]
     table = sampler_terms["error_table"]
-    args.append(f"+error_points={len(table)}")
-    for point, (level, pedestal, lag) in enumerate(table):
-        args += [f"+error_level{point}={level:.6f}", f"+pedestal{point}_mv={pedestal:.6f}", f"+lag{point}_ns={lag:.6f}"]
+    args.append(f"+sine_points={len(table)}")
+    for point, (level, offset, even) in enumerate(table):
+        args += [f"+sine_level{point}={level:.6f}", f"+offset{point}_ns={offset:.6f}",
+                 f"+even{point}_ns2_per_mv={even:.6f}"]
     held = sampler_terms["held_table"]
     args.append(f"+held_points={len(held)}")
     for point, (level, pedestal) in enumerate(held):
@@ -361,6 +459,7 @@ def block_parameters(folder, pool):
     sampler_log = pool.submit(run_ngspice, "sampler", deck_text("model/sampler.sp"), folder)
     levels = " ".join(f"held_level{index}={level}" for index, level in enumerate(HELD_LEVELS))
     held_log = pool.submit(run_ngspice, "held", deck_text("model/held.sp", f".param {levels}"), folder)
+    lag_log = pool.submit(run_ngspice, "lag", deck_text("model/lag.sp"), folder)
     array = capacitances(folder, netlist_text)
     width = top_plate_width_um(array)
     kick_deck = deck_text("model/kickback.sp", f".param top_w={width:.3f}u")
@@ -371,7 +470,8 @@ def block_parameters(folder, pool):
         "vref": vref,
         "array": array,
         "comparator": comparator_terms,
-        "sampler": sampler(sampler_log.result(), array, vref, held_table(held_log.result(), array)),
+        "sampler": sampler(sampler_log.result(), array, vref, held_table(held_log.result(), array),
+                           lag_table(lag_log.result(), array)),
     }
 
 
@@ -389,15 +489,19 @@ def print_parameters(parameters):
     print(f"trim_pedestal_mv = {sampler_terms['trim_pedestal_mv']:.3f}")
     print(f"drift_mv_per_us = {sampler_terms['drift_mv_per_us']:.4f}")
     print(f"first_error_mv = {sampler_terms['first_error_mv']:.3f}")
-    pedestals = [pedestal for _, pedestal, _ in sampler_terms["error_table"]]
-    lags = [lag for _, _, lag in sampler_terms["error_table"]]
-    print(f"sampled_pedestal_min_mv = {min(pedestals):.3f}")
-    print(f"sampled_pedestal_max_mv = {max(pedestals):.3f}")
-    print(f"sampled_lag_min_ns = {min(lags):.3f}")
-    print(f"sampled_lag_max_ns = {max(lags):.3f}")
     held = [pedestal for _, pedestal in sampler_terms["held_table"]]
     print(f"held_pedestal_min_mv = {min(held):.3f}")
     print(f"held_pedestal_max_mv = {max(held):.3f}")
+    lags = [lag for _, lag in sampler_terms["lag_table"]]
+    offsets = [offset for _, offset, _ in sampler_terms["error_table"]]
+    evens = [even for _, _, even in sampler_terms["error_table"]]
+    print(f"small_signal_lag_min_ns = {min(lags):.3f}")
+    print(f"small_signal_lag_max_ns = {max(lags):.3f}")
+    print(f"sampled_lag_offset_min_ns = {min(offsets):.3f}")
+    print(f"sampled_lag_offset_max_ns = {max(offsets):.3f}")
+    print(f"sampled_even_min_ns2_per_mv = {min(evens):.4f}")
+    print(f"sampled_even_max_ns2_per_mv = {max(evens):.4f}")
+    print(f"sampled_end_residual_mv = {sampler_terms['end_residual_mv']:.3f}")
 
 
 def worst_dnl_of_draws(text, vref):

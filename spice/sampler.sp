@@ -58,44 +58,45 @@ xen7 en_c trk_late vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u 
 xen8 en_c top_on vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ stack of two
 
 * TG GATE DRIVERS
-xga1 ya tg_off vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ taper of 4
-xga2 ya tg_off vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ twice the NMOS
-xgb1 yb ya vss vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u $ taper of 4
-xgb2 yb ya vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u $ twice the NMOS
-xgn1 gn yb vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u $ drives 512 um of TG gate
-xgn2 gn yb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u $ twice the NMOS
-xgc1 yc yb vss vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u $ taper of 4
-xgc2 yc yb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u $ twice the NMOS
-xgp1 gp yc vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ drives 338 um of TG gate
-xgp2 gp yc vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u $ twice the NMOS
+xga1 ya tg_off vss vss sg13_lv_nmos w=2.25u l=0.13u as=0.6525p ad=0.6525p ps=5.08u pd=5.08u $ taper of 4
+xga2 ya tg_off vdd vdd sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u $ twice the NMOS
+xgb1 yb ya vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=2.61p ad=1.305p ps=19.16u pd=9.58u $ taper of 4
+xgb2 yb ya vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ twice the NMOS
+xgn1 gn yb vss vss sg13_lv_nmos w=36u l=0.13u ng=9 as=5.8p ad=5.8p ps=42.9u pd=42.9u $ drives 768 um of TG gate
+xgn2 gn yb vdd vdd sg13_lv_pmos w=72u l=0.13u ng=18 as=11.6p ad=10.44p ps=85.8u pd=77.22u $ twice the NMOS
+xgc1 yc yb vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=2.61p ad=1.305p ps=19.16u pd=9.58u $ taper of 4
+xgc2 yc yb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ twice the NMOS
+xgp1 gp yc vss vss sg13_lv_nmos w=24u l=0.13u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u $ drives 507 um of TG gate
+xgp2 gp yc vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u $ twice the NMOS
 
 * BOTTOM-PLATE TRANSMISSION GATES
-* 0.5 um of NMOS and 0.33 um of PMOS a unit at L = 0.18 um. The spread of the
-* track time constant over vin is the TG resistance peak at mid-scale against
-* the channel capacitance it adds through the 500 ohm source, and this size
-* and ratio balance the two at ss, tt and ff.
-xn9 b9 gn vin vss sg13_lv_nmos w=256u l=0.18u ng=64 as=38.28p ad=37.12p ps=283.1u pd=274.6u $ 512 units, 4 um fingers
-xp9 b9 gp vin vdd sg13_lv_pmos w=169u l=0.18u ng=32 as=26.03p ad=24.5p ps=189.4u pd=178.2u $ 512 units, 5.28 um fingers
-xn8 b8 gn vin vss sg13_lv_nmos w=128u l=0.18u ng=32 as=19.72p ad=18.56p ps=145.9u pd=137.3u $ 256 units, 4 um fingers
-xp8 b8 gp vin vdd sg13_lv_pmos w=84.48u l=0.18u ng=16 as=13.78p ad=12.25p ps=100.3u pd=89.12u $ 256 units, 5.28 um fingers
-xn7 b7 gn vin vss sg13_lv_nmos w=64u l=0.18u ng=16 as=10.44p ad=9.28p ps=77.22u pd=68.64u $ 128 units, 4 um fingers
-xp7 b7 gp vin vdd sg13_lv_pmos w=42.24u l=0.18u ng=8 as=7.656p ad=6.125p ps=55.7u pd=44.56u $ 128 units, 5.28 um fingers
-xn6 b6 gn vin vss sg13_lv_nmos w=32u l=0.18u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u $ 64 units, 4 um fingers
-xp6 b6 gp vin vdd sg13_lv_pmos w=21.12u l=0.18u ng=4 as=4.594p ad=3.062p ps=33.42u pd=22.28u $ 64 units, 5.28 um fingers
-xn5 b5 gn vin vss sg13_lv_nmos w=16u l=0.18u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ 32 units, 4 um fingers
-xp5 b5 gp vin vdd sg13_lv_pmos w=10.56u l=0.18u ng=2 as=3.062p ad=1.531p ps=22.28u pd=11.14u $ 32 units, 5.28 um fingers
-xn4 b4 gn vin vss sg13_lv_nmos w=8u l=0.18u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ 16 units, 4 um fingers
-xp4 b4 gp vin vdd sg13_lv_pmos w=5.28u l=0.18u as=1.531p ad=1.531p ps=11.14u pd=11.14u $ 16 units
-xn3 b3 gn vin vss sg13_lv_nmos w=4u l=0.18u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 8 units
-xp3 b3 gp vin vdd sg13_lv_pmos w=2.64u l=0.18u as=0.7656p ad=0.7656p ps=5.86u pd=5.86u $ 8 units
-xn2 b2 gn vin vss sg13_lv_nmos w=2u l=0.18u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 4 units
-xp2 b2 gp vin vdd sg13_lv_pmos w=1.32u l=0.18u as=0.3828p ad=0.3828p ps=3.22u pd=3.22u $ 4 units
-xn1 b1 gn vin vss sg13_lv_nmos w=1u l=0.18u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 2 units
-xp1 b1 gp vin vdd sg13_lv_pmos w=0.66u l=0.18u as=0.1914p ad=0.1914p ps=1.9u pd=1.9u $ 2 units
-xn0 b0 gn vin vss sg13_lv_nmos w=0.5u l=0.18u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ 1 unit
-xp0 b0 gp vin vdd sg13_lv_pmos w=0.33u l=0.18u as=0.0957p ad=0.0957p ps=1.24u pd=1.24u $ 1 unit
-xnt bt gn vin vss sg13_lv_nmos w=0.5u l=0.18u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ 1 unit
-xpt bt gp vin vdd sg13_lv_pmos w=0.33u l=0.18u as=0.0957p ad=0.0957p ps=1.24u pd=1.24u $ 1 unit
+* 0.75 um of NMOS and 0.495 um of PMOS a unit at L = 0.18 um. At ss both halves
+* are near threshold at mid-scale, so the track lag peaks there and bends a
+* moving input. The model bench at ss (schematic) gave a lag of 13.84 to
+* 15.21 ns over vin and an SNDR of 55.86 dB with 0.5 and 0.33 um a unit, and
+* 14.16 to 15.05 ns and 57.73 dB at this size.
+xn9 b9 gn vin vss sg13_lv_nmos w=384u l=0.18u ng=96 as=56.84p ad=55.68p ps=420.4u pd=411.8u $ 512 units, 4 um fingers
+xp9 b9 gp vin vdd sg13_lv_pmos w=253.4u l=0.18u ng=48 as=38.28p ad=36.75p ps=278.5u pd=267.4u $ 512 units, 5.28 um fingers
+xn8 b8 gn vin vss sg13_lv_nmos w=192u l=0.18u ng=48 as=29p ad=27.84p ps=214.5u pd=205.9u $ 256 units, 4 um fingers
+xp8 b8 gp vin vdd sg13_lv_pmos w=126.7u l=0.18u ng=24 as=19.91p ad=18.37p ps=144.8u pd=133.7u $ 256 units, 5.28 um fingers
+xn7 b7 gn vin vss sg13_lv_nmos w=96u l=0.18u ng=24 as=15.08p ad=13.92p ps=111.5u pd=103u $ 128 units, 4 um fingers
+xp7 b7 gp vin vdd sg13_lv_pmos w=63.36u l=0.18u ng=12 as=10.72p ad=9.187p ps=77.98u pd=66.84u $ 128 units, 5.28 um fingers
+xn6 b6 gn vin vss sg13_lv_nmos w=48u l=0.18u ng=12 as=8.12p ad=6.96p ps=60.06u pd=51.48u $ 64 units, 4 um fingers
+xp6 b6 gp vin vdd sg13_lv_pmos w=31.68u l=0.18u ng=6 as=6.125p ad=4.594p ps=44.56u pd=33.42u $ 64 units, 5.28 um fingers
+xn5 b5 gn vin vss sg13_lv_nmos w=24u l=0.18u ng=6 as=4.64p ad=3.48p ps=34.32u pd=25.74u $ 32 units, 4 um fingers
+xp5 b5 gp vin vdd sg13_lv_pmos w=15.84u l=0.18u ng=3 as=3.062p ad=3.062p ps=22.28u pd=22.28u $ 32 units, 5.28 um fingers
+xn4 b4 gn vin vss sg13_lv_nmos w=12u l=0.18u ng=3 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ 16 units, 4 um fingers
+xp4 b4 gp vin vdd sg13_lv_pmos w=7.92u l=0.18u ng=2 as=2.297p ad=1.148p ps=17u pd=8.5u $ 16 units, 3.96 um fingers
+xn3 b3 gn vin vss sg13_lv_nmos w=6u l=0.18u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u $ 8 units, 3 um fingers
+xp3 b3 gp vin vdd sg13_lv_pmos w=3.96u l=0.18u as=1.148p ad=1.148p ps=8.5u pd=8.5u $ 8 units
+xn2 b2 gn vin vss sg13_lv_nmos w=3u l=0.18u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ 4 units
+xp2 b2 gp vin vdd sg13_lv_pmos w=1.98u l=0.18u as=0.5742p ad=0.5742p ps=4.54u pd=4.54u $ 4 units
+xn1 b1 gn vin vss sg13_lv_nmos w=1.5u l=0.18u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ 2 units
+xp1 b1 gp vin vdd sg13_lv_pmos w=0.99u l=0.18u as=0.2871p ad=0.2871p ps=2.56u pd=2.56u $ 2 units
+xn0 b0 gn vin vss sg13_lv_nmos w=0.75u l=0.18u as=0.2175p ad=0.2175p ps=2.08u pd=2.08u $ 1 unit
+xp0 b0 gp vin vdd sg13_lv_pmos w=0.495u l=0.18u as=0.1435p ad=0.1435p ps=1.57u pd=1.57u $ 1 unit
+xnt bt gn vin vss sg13_lv_nmos w=0.75u l=0.18u as=0.2175p ad=0.2175p ps=2.08u pd=2.08u $ 1 unit
+xpt bt gp vin vdd sg13_lv_pmos w=0.495u l=0.18u as=0.1435p ad=0.1435p ps=1.57u pd=1.57u $ 1 unit
 
 * DAC_OK
 * dac_ok = not trk and gn low and gp high, sensed on the TG gate nets. The

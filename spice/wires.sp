@@ -26,3 +26,8 @@ cw_vbp vbp vss 20f
 cw_comp comp vss 8f
 
 .ends wires
+
+* COMPARATOR
+* The estimate on the comparator's integrating nodes, xa and xb, is typed into spice/comparator.sp
+* by scripts/gen_comparator.py, since those nodes are not ports and signoff takes a cell's
+* subcircuits from the cell's own file.

@@ -68,9 +68,18 @@ def flat_held(pedestal_mv):
             "+held_level1=0.8", f"+held_pedestal1_mv={pedestal_mv}"]
 
 
-def flat_error(pedestal_mv):
-    return ["+error_points=2", "+error_level0=0.2", f"+pedestal0_mv={pedestal_mv}", "+lag0_ns=0",
-            "+error_level1=0.8", f"+pedestal1_mv={pedestal_mv}", "+lag1_ns=0"]
+def flat_lag(lag_ns, even_ns2_per_mv=0.0, offset_ns=0.0):
+    return ["+lag_points=2", "+lag_level0=0.2", f"+lag0_ns={lag_ns}", "+lag_level1=0.8", f"+lag1_ns={lag_ns}",
+            "+sine_points=2", "+sine_level0=0.2", f"+offset0_ns={offset_ns}", f"+even0_ns2_per_mv={even_ns2_per_mv}",
+            "+sine_level1=0.8", f"+offset1_ns={offset_ns}", f"+even1_ns2_per_mv={even_ns2_per_mv}"]
+
+
+def tone_terms(text):
+    """Mean code, amplitude in codes and phase of the tone's bin of a one-draw tone record."""
+    (tone_bin, codes), = adc_metrics.read_tones(text)
+    spectrum = numpy.fft.rfft(numpy.array(codes, dtype=float))
+    return (sum(codes) / len(codes), 2 * float(abs(spectrum[tone_bin])) / len(codes),
+            float(numpy.angle(spectrum[tone_bin])))
 
 
 class ModelRuns(unittest.TestCase):
@@ -98,24 +107,11 @@ class ModelRuns(unittest.TestCase):
         self.assertEqual([code for _, code in pairs], [code + shift for code in IDEAL])
         self.assertEqual(shift, 6)
 
-    def test_sampled_pedestal_moves_every_code_down(self):
-        pairs = macro_figures.read_codes(self.run_model("dc", *flat_error(3.0)))
+    def test_held_pedestal_moves_every_code(self):
+        pairs = macro_figures.read_codes(self.run_model("dc", *flat_held(3.0)))
         self.assertEqual([code for _, code in pairs], [code + 3 for code in IDEAL])
-        pairs = macro_figures.read_codes(self.run_model("dc", *flat_error(-3.0)))
+        pairs = macro_figures.read_codes(self.run_model("dc", *flat_held(-3.0)))
         self.assertEqual([code for _, code in pairs], [code - 3 for code in IDEAL])
-
-    def test_sampled_error_read_between_its_levels(self):
-        args = ["+error_points=2", "+error_level0=0.0", "+pedestal0_mv=-3", "+lag0_ns=0",
-                "+error_level1=1.0", "+pedestal1_mv=3", "+lag1_ns=0"]
-        pairs = macro_figures.read_codes(self.run_model("dc", *args))
-        for ideal, code in pairs:
-            level = (ideal + 0.5) / 1024
-            self.assertEqual(code, math.floor(ideal + 0.5 + (-3 + 6 * level) / LSB_MV))
-
-    def test_held_input_takes_the_held_error(self):
-        # the sine's table says -3 mV and the held levels +3 mV, so DC codes move up by 3
-        pairs = macro_figures.read_codes(self.run_model("dc", *flat_error(-3.0), *flat_held(3.0)))
-        self.assertEqual([code for _, code in pairs], [code + 3 for code in IDEAL])
 
     def test_held_error_read_between_its_levels(self):
         args = ["+held_points=2", "+held_level0=0.0", "+held_pedestal0_mv=-3",
@@ -125,15 +121,56 @@ class ModelRuns(unittest.TestCase):
             level = (ideal + 0.5) / 1024
             self.assertEqual(code, math.floor(ideal + 0.5 + (-3 + 6 * level) / LSB_MV))
 
-    def test_moving_input_ignores_the_held_error(self):
-        # 50 mV of held error on a moving input would clip the full-scale tone
-        tones = adc_metrics.read_tones(self.run_model("tone", "+draws=1", *flat_held(50.0)))
-        self.assertGreater(adc_metrics.sndr_db(tones[0][1], tones[0][0]), 61.0)
+    def test_slope_terms_leave_a_held_input(self):
+        pairs = macro_figures.read_codes(self.run_model("dc", *flat_lag(40.0, 5.0), *flat_held(3.0)))
+        self.assertEqual([code for _, code in pairs], [code + 3 for code in IDEAL])
 
-    def test_garbled_held_levels_fail(self):
+    def test_moving_input_takes_the_held_pedestal(self):
+        mean, _, _ = tone_terms(self.run_model("tone", "+draws=1"))
+        held_mean, _, _ = tone_terms(self.run_model("tone", "+draws=1", *flat_held(3.0)))
+        self.assertAlmostEqual(held_mean - mean, 3.0 / LSB_MV, delta=0.1)
+
+    def test_lag_delays_and_bends_the_tone(self):
+        # A first-order lag L on the tone is v - L v' + L^2 v'', so 60 ns at 489.3 kHz turns the
+        # phase by atan(x / (1 - x^2)) with x = omega L, and scales it by sqrt((1 - x^2)^2 + x^2),
+        # 1.7% down where the slope alone would give 1.6% up. The mean stays.
+        x = 2 * math.pi * 501 * 1e6 / 1024 * 60e-9
+        mean, amplitude, phase = tone_terms(self.run_model("tone", "+draws=1"))
+        lag_mean, lag_amplitude, lag_phase = tone_terms(self.run_model("tone", "+draws=1", *flat_lag(60.0)))
+        self.assertAlmostEqual(lag_phase - phase, -math.atan2(x, 1 - x ** 2), delta=0.003)
+        self.assertAlmostEqual(lag_amplitude / amplitude, math.hypot(1 - x ** 2, x), delta=0.001)
+        self.assertAlmostEqual(lag_mean, mean, delta=0.1)
+
+    def test_offset_adds_to_the_lag(self):
+        _, _, phase = tone_terms(self.run_model("tone", "+draws=1", *flat_lag(60.0)))
+        _, _, split_phase = tone_terms(self.run_model("tone", "+draws=1", *flat_lag(30.0, 0.0, 30.0)))
+        self.assertAlmostEqual(split_phase, phase, delta=0.001)
+
+    def test_moving_input_takes_the_lag_of_an_earlier_level(self):
+        # On a lag of 20 + 20 * (level - 0.5) ns, the shifted level adds k shift L0 S^2 / 2 to the
+        # mean error, 0.73 LSB at a shift of 1.5 on the full-scale 489.3 kHz tone.
+        slope_mv_per_ns = 500 * 2 * math.pi * 501 * 1e6 / 1024 * 1e-9
+        sloped = ["+lag_points=2", "+lag_level0=0.0", "+lag0_ns=10", "+lag_level1=1.0", "+lag1_ns=30"]
+        mean, _, _ = tone_terms(self.run_model("tone", "+draws=1", *sloped, "+lag_shift=0"))
+        shifted_mean, _, _ = tone_terms(self.run_model("tone", "+draws=1", *sloped, "+lag_shift=1.5"))
+        expected_mv = 20.0 / 1000 * 1.5 * 20.0 * slope_mv_per_ns ** 2 / 2
+        self.assertAlmostEqual(shifted_mean - mean, expected_mv / LSB_MV, delta=0.1)
+        self.assertAlmostEqual(expected_mv / LSB_MV, 0.73, delta=0.01)
+
+    def test_even_term_lifts_the_tone(self):
+        # 2 ns^2/mV on a full-scale tone whose slope is S cos is 2 S^2 / 2 mV on average, 2.42 LSB
+        slope_mv_per_ns = 500 * 2 * math.pi * 501 * 1e6 / 1024 * 1e-9
+        mean, _, _ = tone_terms(self.run_model("tone", "+draws=1"))
+        even_mean, _, _ = tone_terms(self.run_model("tone", "+draws=1", *flat_lag(0.0, 2.0)))
+        self.assertAlmostEqual(even_mean - mean, slope_mv_per_ns ** 2 / LSB_MV, delta=0.1)
+
+    def test_garbled_held_and_lag_levels_fail(self):
         for args in (["+held_points=2", "+held_level0=0.8", "+held_pedestal0_mv=1",
                       "+held_level1=0.2", "+held_pedestal1_mv=1"],
-                     ["+held_points=2", "+held_level0=0.2", "+held_pedestal0_mv=1", "+held_level1=0.8"]):
+                     ["+held_points=2", "+held_level0=0.2", "+held_pedestal0_mv=1", "+held_level1=0.8"],
+                     flat_lag(10.0)[:-1], flat_lag(10.0)[:4],
+                     [arg.replace("lag_level1=0.8", "lag_level1=0.1") for arg in flat_lag(10.0)],
+                     [arg.replace("sine_level1=0.8", "sine_level1=0.1") for arg in flat_lag(10.0)]):
             with self.assertRaises(subprocess.CalledProcessError):
                 self.run_model("dc", *args)
 

@@ -1,5 +1,7 @@
+import cmath
 import math
 import os
+import re
 import sys
 import unittest
 
@@ -59,38 +61,169 @@ class SampledInput(unittest.TestCase):
         self.assertAlmostEqual(model_bench.sampled_inputs([sample], self.ARRAY)[0], 0.5)
 
 
-def pedestal_of(level):
-    return -8.0 + 0.5 * level - 0.2 * level ** 2
+HELD = [(0.02, -6.2), (0.5, -6.8), (0.98, -6.5)]
+# a small-signal lag with a peak of 1.4 ns near 0.6 V, as the lag deck gives at ss
+LAGS = [(0.025 * point, 13.8 + 1.4 * math.exp(-((0.025 * point - 0.6) / 0.05) ** 2)) for point in range(41)]
+OUTER = 0.5 * math.sin(3 * math.pi / 8)     # the outermost pairs of the sampler deck's sine
 
 
-def lag_of(level):
-    return 9.5 + 0.7 * level - 0.5 * level ** 2
+def offset_of(level):
+    # flat beyond the outermost pairs, whose terms the zero-slope samples at the ends take
+    level = min(max(level, 0.5 - OUTER), 0.5 + OUTER)
+    return -0.33 - 0.1 * level + 0.05 * level ** 2
+
+
+def even_of(level):
+    level = min(max(level, 0.5 - OUTER), 0.5 + OUTER)
+    return 0.3 - 0.2 * (level - 0.4) ** 2
+
+
+def known_error(level, slope_mv_per_ns, curvature, held=HELD, lags=LAGS):
+    lag = model_bench.moving_lag(lags, level, slope_mv_per_ns) + offset_of(level)
+    return (model_bench.table_value(held, level, 1) - lag * slope_mv_per_ns + even_of(level) * slope_mv_per_ns ** 2
+            + model_bench.curvature_error_mv(lag, curvature))
+
+
+def sine_errors(held=HELD, lags=LAGS):
+    """The sampler deck's sine samples with known terms: held pedestal, moving lag with its
+    offset, even term and the curvature's tracking error."""
+    references = model_bench.sine_references(1.0, model_bench.SAMPLER_SINE_SAMPLES)
+    levels = [level for level, _ in references]
+    slopes = [slope for _, slope in references]
+    curvatures = [model_bench.sine_curvature(level, 1.0) for level in levels]
+    errors = [known_error(level, slope * 1000, curvature, held, lags)
+              for level, slope, curvature in zip(levels, slopes, curvatures)]
+    return levels, slopes, curvatures, errors
+
+
+def phasor_lines(lags_ns, top=0.0):
+    """The lag deck's phasors for plates that lag the drive by each given lag at the tone."""
+    omega = 2 * math.pi * model_bench.SAMPLER_TONE_HZ * 1e-9
+    lines = []
+    for index, lag in enumerate(lags_ns):
+        plate = cmath.exp(-1j * omega * lag)
+        nodes = [("top", top * plate), ("vcm", 0j)] + [(name, plate) for name in model_bench.PLATES]
+        for node, value in nodes:
+            lines.append(f"point {index} {node} {value.real:.12g} {value.imag:.12g}")
+    return "\n".join(lines) + "\n"
+
+
+class SmallSignalLag(unittest.TestCase):
+    ARRAY = {"plate_ff": {plate: (1.0 if plate == "bt" else 2.0 ** int(plate[1:])) for plate in model_bench.PLATES},
+             "sum_ff": 1024.0, "parasitic_ff": 1024.0}
+
+    def test_known_lag_at_every_level(self):
+        lags = [13.8 + 0.01 * index for index in range(model_bench.LAG_POINTS)]
+        table = model_bench.lag_table(phasor_lines(lags), self.ARRAY)
+        self.assertEqual(len(table), 41)
+        self.assertAlmostEqual(table[0][0], 0.0)
+        self.assertAlmostEqual(table[-1][0], 1.0)
+        for (level, lag), expected in zip(table, lags):
+            self.assertAlmostEqual(lag, expected, places=6)
+
+    def test_top_plate_counts_over_the_plates_share(self):
+        # a top plate that follows the plates by a tenth reads the held charge 20% smaller, in phase
+        lags = [10.0] * model_bench.LAG_POINTS
+        table = model_bench.lag_table(phasor_lines(lags, top=0.1), self.ARRAY)
+        self.assertAlmostEqual(table[7][1], 10.0, places=6)
+
+    def test_lead_missing_or_garbled_fails(self):
+        lags = [10.0] * model_bench.LAG_POINTS
+        for text in (phasor_lines([-1.0] + lags[1:]), phasor_lines(lags[:-1]),
+                     phasor_lines(lags).replace("point 3 b5 ", "point 3 b5 x"),
+                     re.sub(r"point 3 b5 .*", "point 3 b5 nan 0", phasor_lines(lags)),
+                     phasor_lines(lags) + "point 3 b5 1 0\n"):
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.lag_table(text, self.ARRAY)
+
+    def test_moving_input_takes_an_earlier_level(self):
+        # on a lag of 10 + 2 * level ns, a rising input at 0.5 V and 1 mV/ns takes the lag that
+        # the input had LAG_SHIFT lags earlier, a falling one a later level's
+        lags = [(0.0, 10.0), (1.0, 12.0)]
+        shift = model_bench.LAG_SHIFT * 11.0 / 1000
+        self.assertAlmostEqual(model_bench.moving_lag(lags, 0.5, 1.0), 11.0 - 2 * shift)
+        self.assertAlmostEqual(model_bench.moving_lag(lags, 0.5, -1.0), 11.0 + 2 * shift)
+        self.assertAlmostEqual(model_bench.moving_lag(lags, 0.5, 0.0), 11.0)
 
 
 class SampledErrorTable(unittest.TestCase):
-    def table(self):
-        references = model_bench.sine_references(1.0, 16)
-        levels = [level for level, _ in references]
-        slopes = [slope for _, slope in references]
-        errors = [pedestal_of(level) - lag_of(level) * slope * 1000 for level, slope in references]
-        return model_bench.error_table(levels, slopes, errors)
-
     def test_known_terms_at_every_level(self):
-        table = self.table()
+        levels, slopes, curvatures, errors = sine_errors()
+        table = model_bench.error_table(levels, slopes, curvatures, errors, HELD, LAGS)
         self.assertEqual(len(table), 9)
         self.assertEqual([row[0] for row in table], sorted(row[0] for row in table))
-        for level, pedestal, lag in table:
-            self.assertAlmostEqual(pedestal, pedestal_of(level), places=9)
-            if 0.0 < level < 1.0:
-                self.assertAlmostEqual(lag, lag_of(level), places=9)
-        # the lone samples at the ends take the lag of their neighbours
-        self.assertAlmostEqual(table[0][2], table[1][2])
-        self.assertAlmostEqual(table[-1][2], table[-2][2])
+        for level, offset, even in table[1:-1]:
+            self.assertAlmostEqual(offset, offset_of(level), places=6)
+            self.assertAlmostEqual(even, even_of(level), places=6)
+        # the lone samples at the ends take the terms of their neighbours
+        self.assertEqual(table[0][1:], table[1][1:])
+        self.assertEqual(table[-1][1:], table[-2][1:])
+        residual = model_bench.end_residual_mv(levels, slopes, curvatures, errors, HELD, LAGS, table)
+        self.assertAlmostEqual(residual, 0.0, places=6)
 
-    def test_lag_has_the_sign_of_a_delay(self):
-        # an input read 2 ns late on a rising edge of 1 mV/ns is 2 mV low
-        table = model_bench.error_table([0.3, 0.3], [0.001, -0.001], [-2.0, 2.0])
-        self.assertEqual(table, [(0.3, 0.0, 2.0)])
+    def test_terms_give_back_the_samples(self):
+        # the model's reading of the table at the deck's own samples is the deck's error
+        levels, slopes, curvatures, errors = sine_errors()
+        table = model_bench.error_table(levels, slopes, curvatures, errors, HELD, LAGS)
+        for level, slope, curvature, error in zip(levels, slopes, curvatures, errors):
+            slope *= 1000
+            lag = model_bench.moving_lag(LAGS, level, slope) + model_bench.table_value(table, level, 1)
+            model = (model_bench.table_value(HELD, level, 1) - lag * slope
+                     + model_bench.table_value(table, level, 2) * slope ** 2
+                     + model_bench.curvature_error_mv(lag, curvature))
+            self.assertAlmostEqual(model, error, places=5)
+
+    def test_lag_and_even_term_have_their_signs(self):
+        # an input read 2 ns late on a rising edge of 1 mV/ns is 2 mV low, and 0.5 mV on both
+        # slopes beyond the held -1 mV is an even term of 0.5 ns^2/mV; with 1.5 ns of small-signal
+        # lag the offset is the other 0.5 ns
+        held = [(0.0, -1.0), (1.0, -1.0)]
+        for lags, offset in (([(0.0, 0.0), (1.0, 0.0)], 2.0), ([(0.0, 1.5), (1.0, 1.5)], 0.5)):
+            table = model_bench.error_table([0.3, 0.3], [0.001, -0.001], [0.0, 0.0], [-2.5, 1.5], held, lags)
+            self.assertEqual(len(table), 1)
+            self.assertAlmostEqual(table[0][1], offset)
+            self.assertAlmostEqual(table[0][2], 0.5)
+        table = model_bench.error_table([0.3, 0.3], [0.001, -0.001], [0.0, 0.0], [-3.5, 0.5], held,
+                                        [(0.0, 0.0), (1.0, 0.0)])
+        self.assertAlmostEqual(table[0][2], -0.5)
+
+    def test_pedestal_comes_from_the_held_input(self):
+        # the same sine against a held pedestal 1 mV higher gives an even term 1 mV lower at each slope
+        levels, slopes, curvatures, errors = sine_errors()
+        higher = [(level, pedestal + 1.0) for level, pedestal in HELD]
+        table = model_bench.error_table(levels, slopes, curvatures, errors, higher, LAGS)
+        for (level, offset, even), slope in zip(table[1:-1], [0.5891, 1.0885, 1.4222, 1.5394, 1.4222, 1.0885, 0.5891]):
+            self.assertAlmostEqual(offset, offset_of(level), places=4)
+            self.assertAlmostEqual(even, even_of(level) - 1.0 / slope ** 2, places=3)
+        residual = model_bench.end_residual_mv(levels, slopes, curvatures, errors, higher, LAGS, table)
+        self.assertAlmostEqual(residual, -1.0, places=6)
+
+    def test_small_signal_lag_finds_the_peak(self):
+        # between the sine's levels the lag deck's peak near 0.6 V is what the pairs alone miss
+        levels, slopes, curvatures, errors = sine_errors()
+        flat = [(0.0, 0.0), (1.0, 0.0)]
+        pairs_only = model_bench.error_table(levels, slopes, curvatures, errors, HELD, flat)
+        with_lags = model_bench.error_table(levels, slopes, curvatures, errors, HELD, LAGS)
+        true_lag = model_bench.moving_lag(LAGS, 0.6, 1.0) + offset_of(0.6)
+        self.assertAlmostEqual(model_bench.moving_lag(LAGS, 0.6, 1.0) + model_bench.table_value(with_lags, 0.6, 1),
+                               true_lag, delta=0.01)
+        self.assertGreater(true_lag - model_bench.table_value(pairs_only, 0.6, 1), 0.8)
+
+    def test_curvature_is_taken_out(self):
+        # the sine's curvature bends the ends by the lag squared times v'', about 0.86 mV at 13.5 ns
+        self.assertAlmostEqual(model_bench.curvature_error_mv(13.5, model_bench.sine_curvature(1.0, 1.0)),
+                               -0.5 * (13.5 * 2 * math.pi * 490e3 * 1e-9) ** 2 * 1000, places=9)
+        self.assertAlmostEqual(model_bench.curvature_error_mv(13.5, model_bench.sine_curvature(0.0, 1.0)), 0.864,
+                               places=3)
+        levels, slopes, curvatures, errors = sine_errors()
+        table = model_bench.error_table(levels, slopes, curvatures, errors, HELD, LAGS)
+        flat = model_bench.error_table(levels, slopes, [0.0] * len(levels), errors, HELD, LAGS)
+        self.assertGreater(abs(flat[1][2] - table[1][2]), 0.5)
+
+    def test_swapped_slopes_fail(self):
+        levels, slopes, curvatures, errors = sine_errors()
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.error_table(levels, [-slope for slope in slopes], curvatures, errors, HELD, LAGS)
 
     def test_reading_between_levels(self):
         table = [(0.0, 1.0, 10.0), (0.5, 2.0, 12.0), (1.0, 0.0, 11.0)]
@@ -106,16 +239,25 @@ class SampledErrorTable(unittest.TestCase):
         self.assertAlmostEqual(references[12][0], 0.0)
         self.assertAlmostEqual(references[0][1], 0.5 * 2 * math.pi * 490e3 * 1e-9)
         self.assertAlmostEqual(references[8][1], -references[0][1])
+        self.assertLess(model_bench.sine_curvature(0.9, 1.0), 0.0)
 
     def test_unpaired_or_missing_samples_fail(self):
+        held = [(0.0, 0.0), (1.0, 0.0)]
+        lags = [(0.0, 10.0), (1.0, 10.0)]
+        for levels, slopes, errors in (([0.3], [0.001], [1.0]), ([0.3, 0.3], [0.001, 0.002], [1.0, 2.0]),
+                                       ([0.0, 1.0], [0.0, 0.0], [1.0, 2.0]), ([0.3, 0.3], [0.001], [1.0, 2.0]),
+                                       ([], [], [])):
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.error_table(levels, slopes, [0.0] * len(levels), errors, held, lags)
+        for no_held, no_lags in (([], lags), (held, [])):
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.error_table([0.3, 0.3], [0.001, -0.001], [0.0, 0.0], [-12.0, 12.0], no_held, no_lags)
+        levels, slopes, curvatures, errors = sine_errors()
         with self.assertRaises(model_bench.BenchError):
-            model_bench.error_table([0.3], [0.001], [1.0])
+            model_bench.error_table(levels[:-1], slopes[:-1], curvatures[:-1], errors[:-1], HELD, LAGS)
+        table = model_bench.error_table([0.3, 0.3], [0.001, -0.001], [0.0, 0.0], [-12.0, 12.0], held, lags)
         with self.assertRaises(model_bench.BenchError):
-            model_bench.error_table([0.3, 0.3], [0.001, 0.002], [1.0, 2.0])
-        with self.assertRaises(model_bench.BenchError):
-            model_bench.error_table([0.0, 1.0], [0.0, 0.0], [1.0, 2.0])
-        with self.assertRaises(model_bench.BenchError):
-            model_bench.error_table([0.3, 0.3], [0.001], [1.0, 2.0])
+            model_bench.end_residual_mv([0.3, 0.3], [0.001, -0.001], [0.0, 0.0], [-12.0, 12.0], held, lags, table)
 
 
 class HeldAndFirst(unittest.TestCase):
@@ -126,34 +268,39 @@ class HeldAndFirst(unittest.TestCase):
         return sample_lines(rows)
 
     def test_known_held_errors(self):
-        table = model_bench.held_table(self.held_lines([-9.2, -9.3, -9.5]), self.ARRAY)
+        errors = [-9.2 - 0.1 * index for index in range(len(model_bench.HELD_LEVELS))]
+        table = model_bench.held_table(self.held_lines(errors), self.ARRAY)
         self.assertEqual([level for level, _ in table], list(model_bench.HELD_LEVELS))
-        for (_, error), expected in zip(table, [-9.2, -9.3, -9.5]):
+        for (_, error), expected in zip(table, errors):
             self.assertAlmostEqual(error, expected, places=6)
 
     def test_missing_held_sample_fails(self):
+        errors = [-9.2] * len(model_bench.HELD_LEVELS)
+        last = len(errors) - 1
         with self.assertRaises(model_bench.BenchError):
-            text = self.held_lines([-9.2, -9.3, -9.5]).replace("sample 2 b9", "sample 2 bx")
+            text = self.held_lines(errors).replace(f"sample {last} b9", f"sample {last} bx")
             model_bench.held_table(text, self.ARRAY)
 
     def test_first_extra_is_beyond_the_held_error(self):
-        references = model_bench.sine_references(1.0, model_bench.SAMPLER_SINE_SAMPLES)
-        values = [0.98 - 0.0091] + [level + (pedestal_of(level) - lag_of(level) * slope * 1000) / 1000
-                                    for level, slope in references]
+        _, _, _, errors = sine_errors()
+        levels = [level for level, _ in model_bench.sine_references(1.0, model_bench.SAMPLER_SINE_SAMPLES)]
+        values = [0.98 - 0.0062] + [level + error / 1000 for level, error in zip(levels, errors)]
         # the top plate falls from 8.64 to 8.50 mV between the reads, 0.4 mV/us
         log = "trim_pedestal_mv = 8.5015\ntrim_first_mv = 8.64\n" + sample_lines(
             [[0.5, 0.5] + [value] * 11 for value in values])
-        held = [(0.02, -9.0), (0.5, -9.2), (0.98, -9.4)]
-        terms = model_bench.sampler(log, self.ARRAY, 1.0, held)
-        self.assertAlmostEqual(terms["first_error_mv"], -9.1, places=6)
+        terms = model_bench.sampler(log, self.ARRAY, 1.0, HELD, LAGS)
+        self.assertAlmostEqual(terms["first_error_mv"], -6.2, places=6)
         self.assertAlmostEqual(terms["first_extra_mv"], 0.3, places=6)
         self.assertAlmostEqual(terms["drift_mv_per_us"], -0.4, places=9)
         self.assertAlmostEqual(terms["trim_pedestal_mv"], 8.64 + 0.4 * 0.09375, places=9)
+        self.assertAlmostEqual(terms["end_residual_mv"], 0.0, places=5)
         with self.assertRaises(model_bench.BenchError):
-            model_bench.sampler(log.replace("trim_first_mv", "trim_last_mv"), self.ARRAY, 1.0, held)
-        self.assertIs(terms["held_table"], held)
-        for level, pedestal, lag in terms["error_table"]:
-            self.assertAlmostEqual(pedestal, pedestal_of(level), places=6)
+            model_bench.sampler(log.replace("trim_first_mv", "trim_last_mv"), self.ARRAY, 1.0, HELD, LAGS)
+        self.assertIs(terms["held_table"], HELD)
+        self.assertIs(terms["lag_table"], LAGS)
+        for level, offset, even in terms["error_table"][1:-1]:
+            self.assertAlmostEqual(offset, offset_of(level), places=4)
+            self.assertAlmostEqual(even, even_of(level), places=4)
 
 
 def kick_log(at_32, at_40):
@@ -271,14 +418,19 @@ class Plusargs(unittest.TestCase):
             "comparator": {"threshold_mv": -0.5, "trim_step_mv": 1.0, "trim_step_up_mv": 0.97, "half_step_mv": 0.5,
                            "noise_mv": 0.1, "kick_mv": -0.19},
             "sampler": {"trim_pedestal_mv": 8.6, "drift_mv_per_us": 0.14, "first_extra_mv": 0.0, "first_level": 0.98,
-                        "error_table": [(0.0, -8.8, 9.6), (1.0, -9.7, 9.6)],
+                        "error_table": [(0.0, -0.3, 0.2), (1.0, -0.4, 0.26)],
+                        "lag_table": [(0.0, 13.8), (0.5, 14.1), (1.0, 13.9)],
                         "held_table": [(0.02, -9.26), (0.5, -9.28), (0.98, -9.29)]},
         }
         args = model_bench.plusargs(parameters)
         for expected in ("+kick_mv=-0.190000", "+trim_step_up_mv=0.970000", "+drift_mv_per_us=0.140000",
                          "+held_points=3", "+held_level0=0.020000",
-                         "+held_pedestal0_mv=-9.260000", "+held_level2=0.980000", "+held_pedestal2_mv=-9.290000"):
+                         "+held_pedestal0_mv=-9.260000", "+held_level2=0.980000", "+held_pedestal2_mv=-9.290000",
+                         "+lag_points=3", "+lag_level1=0.500000", "+lag1_ns=14.100000",
+                         f"+lag_shift={model_bench.LAG_SHIFT:.6f}", "+sine_points=2", "+sine_level1=1.000000",
+                         "+offset1_ns=-0.400000", "+even1_ns2_per_mv=0.260000"):
             self.assertIn(expected, args)
+        self.assertFalse([arg for arg in args if arg.startswith("+pedestal")])
 
 
 class Agreement(unittest.TestCase):

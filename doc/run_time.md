@@ -1,0 +1,101 @@
+# Run time of CI
+
+ngspice takes tstep as its largest time step unless the deck gives a maximum step, so each
+deck's tstep follows what it resolves (1 ns for the macro and offset benches). The macro gave the
+same codes, trim code and wake time at tt, ss and ff with 1 ns as with 0.1 ns, and power within
+0.2%. About 70% of its time points fall in the few ns after each clock edge, where the comparator
+regenerates, the logic's outputs switch and the array settles, and 85% of its time goes into
+loading the matrix.
+
+Whole-macro sine records of 33 conversions at ss stopped with 'timestep too small' while the
+comparator regenerated on a clear input, after the step had grown to its 1 ns maximum, and a
+0.3 ns maximum step carried them through. The macro deck (and so the agreement bench's macro run)
+therefore takes `.tran 1n 12u 0 0.3n`. With it, signoff sim of the macro at tt, ss and ff gave the
+same six codes, trim codes (41, 43, 42) and wake times (2.25, 2.50, 2.12 us, within 0.02 ns) as
+the run of .ci/run on commit f6630c1 at 1 ns, and power within 0.07% (33.394, 25.425 and
+70.712 uW against 33.371, 25.408 and 70.688 uW). At tt it took 948 s of CPU against 785 s at
+1 ns, the two run side by side on the same machine, so about 21% more, or about 8 CPU minutes
+for the macro bench and as much for the agreement bench over the three corners. At ss and ff it
+took 983 and 1010 s. The offset bench keeps its 1 ns maximum: its trim search and windows run
+at reltol = 1e-5, which also carried the stopped records through, and its comparator is in
+reset until ready, while the bias cell starts at reltol = 1e-4.
+
+At its end .ci/run prints the wall time and the CPU minutes of the whole run (the user and
+system time of every process it waited for), the CPU minutes over two as an estimate of a run
+held to two cores, and the minutes of each bench summed over its run folders
+(scripts/ci_minutes.py: each simulation from its deck or command line to the end of its log,
+one thread each). Where more simulations ran than cores, that table counts their wall time,
+which exceeds their CPU time.
+
+| runs of | count | minutes, CI run of 2acf0de | minutes, CI run of 0e89eb4 | minutes, run of f6630c1, shared machine |
+|---|---|---|---|---|
+| offset, 10 samples at each corner | 30 | 204.7 | 128.3 | 269.3 |
+| agreement: macro and block decks | 3 | 41.1 | 70.3 (39.5 CPU) | 125.3 |
+| model: block decks, draws, tones | 3 | 19.0 | 41.8 (21.4 CPU) | 91.0 |
+| startup, nominal and 10 samples at each corner | 33 | 36.7 | 25.3 | 34.1 |
+| macro | 3 | 21.5 | 19.9 | 38.6 |
+| pd, ff | 1 | 11.0 | 11.9 (7.8 CPU) | 21.8 |
+| rail, tt | 1 | | | 14.8 |
+| comparator, sampler, flow, logic, the array's configuration | 11 | 13.5 | 15.1 | 18.3 |
+| planted faults | 7 | 25.6 | 25.3 | 29.7 |
+| total of the table | 91 | 373.0 | 338.1 | 642.9 |
+| whole run: wall time on 8 cores | | 3431 s | 2412 s | 5007 s |
+| whole run: CPU minutes | | 367.6 | 277.8 | 405.9 |
+| two cores, an estimate (CPU minutes over two) | | 184 minutes | 139 minutes | 203 minutes |
+
+The run of .ci/run on a clean clone of commit f6630c1 added the rail bench at tt and the model's
+held-input and kickback decks, and two to three other simulations ran beside it throughout, so
+its figures are high by an amount that was not measured. The budget of 370 CPU minutes is
+therefore not shown for it, and ci_time stays in signoff/pending.
+
+Both runs were on a clean clone with an empty HOME, on the same 8-core host, with nothing else
+running; the run of 2acf0de was timed with /usr/bin/time, since its .ci/run printed only its
+wall time. The CPU figures in brackets were sampled with ps every 5 s during the run of 0e89eb4
+(a script of the session, not kept): the model and agreement benches run their decks side by
+side, so in that run more simulations than cores ran at once and their decks' wall time was
+about twice their CPU time. The run of 0e89eb4 takes 76% of the CPU minutes of 2acf0de on the
+same host, not half. The third review measured 2acf0de at about 740 CPU minutes and 6312 s on a
+slower host, where 0e89eb4 would then take about 560 CPU minutes, and a run held to two cores
+there about 280 minutes, past CI's 120. ci_time stays in signoff/pending with these figures.
+
+The cuts, each with every row, sample count, corner and planted fault as before:
+- The offset bench finds the threshold in the first two conversions after ready (the logic's
+  code, then code 32), counted from the first clock edge after ready, and leaves out the third
+  window (the LSB-flipped code), whose step the comparator bench holds at every corner. It runs
+  the bias cell's start at reltol = 1e-4 and the trim search and the windows at 1e-5: 4.3
+  minutes a sample in place of 6.8 (run folders of the two CI runs). doc/failures.rst has the
+  five attempts.
+- The startup bench runs 4 us in place of 6 us and averages its final current from 3.5 to 4 us.
+- The pd bench runs 2 us in place of 3 us and averages from 1 to 2 us, sixteen clock cycles.
+- The macro bench stops 45 ns after the sixth valid code, at about 7.5 us in place of 9.6 us.
+- The model and agreement benches run their block decks side by side, and the agreement its
+  whole-macro run beside them, one thread each. This shortens the longest chain of the run and
+  saves no CPU time.
+
+Every figure that a row reads was compared, run folder by run folder, between the CI runs of
+2acf0de and 0e89eb4 on the same host. The model, agreement, comparator, sampler, flow and
+logic figures are the same at every corner, and the macro's codes, trim codes and wake times
+too, with its power within 0.001 uW. pd_current moved from 4.5165 to 4.5169 uA, and one startup
+figure moved (ss sample 2, current error at ready, 0.08331 to 0.08330%). Every one of the
+30 offset samples found the same trim code. The trimmed offsets moved by at most 0.052 mV at tt
+(sample 2), 0.112 mV at ss (sample 8, -0.099 to +0.012 mV) and 0.043 mV at ff (sample 6), the
+untrimmed by at most 0.007 mV at tt, 0.117 mV at ss (sample 5) and 0.006 mV at ff. Three of
+the 60 offsets, all at ss, thus moved by more than 0.1 mV, the bench's own bound on a finished
+search. Windows one conversion later gave the new figures within 0.03 mV at ss (seven samples,
+signoff sim outside CI), so the move is not the bias cell still settling after ready. The
+landed bench's windows changed the trim code 100 ns before their search, where the new second
+window has 310 ns, and its ten comparisons could fall in two conversions; which of the two
+moved the figures was not separated by a run.
+
+The offset bench's trim search and windows run at reltol = 1e-5 (doc/failures.rst). The bench
+spends about 85% of its time loading the transistor models, about 5.6 us for each transistor
+at each iteration. Each trim bit's unit switches are therefore one transistor of 2^b unit
+fingers, which draws its mismatch from the same area, and the netlist holds 396 transistors in place of 510. One offset sample
+at tt (sample 1, four runs on the machine) then took 8.0 minutes in place of 9.8, and one
+macro run at tt 7.6 minutes, with the same six codes, trim code 41, wake time 2.25 us and
+30.6 uW. Trials on the same offset sample gave no further gain worth its cost: reltol = 1e-4
+takes 5.7 minutes but once stalled at a balanced latch and decides comparisons near the
+threshold by solver error; KLU gained 2%, tstep 2 ns 5%, slower bench and logic bridge edges
+and trtol = 20 nothing. Of that sample's 45,168 accepted time points, 44% fall within 5 ns
+after a rising clock edge and 41% within 10 ns after a falling one, where the comparator
+decides.
