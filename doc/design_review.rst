@@ -438,16 +438,27 @@ switch's control, beside the model on the same tone with its nominal array and n
        times the model's, so the model reads about 1.3 dB high, and the transistors' lowest
        SNDR of 20 draws at ss would be about 56.6 dB where the model signs off 57.93 dB.
      - medium
-     - @@41@@
-     - @@41c@@
+     - The missing term is the sampler's lag at ss, which is flat at 13.84 ns up to about 0.45 V
+       and peaks 1.4 ns higher near 0.6 V, where both devices of each TG are near threshold.
+       The sixteen phases of the model's sine straddled the peak. A copy of the macro bench
+       converting the sine at ss gave held samples that the sampler deck, given the same
+       inputs, reproduces to 0.019 mV rms, so nothing in the conversion adds error. The model
+       reads the lag at each level from an ac deck (model/lag.sp), and with it reads the
+       macro's samples to 0.049 mV rms, against 0.25 mV for the sine table. Its lowest SNDR at
+       ss then fell to 55.86 dB, and wider TGs (finding 34) bring it to 57.73 dB. make sine
+       converts the tone on the whole macro beside the model.
+     - sndr_model at ss; make sine's records, pending as sine_agreement
    * - 42
      - Two of those records stopped with 'timestep too small' while the comparator regenerated
        on a clear input, after the time step had grown to its 1 ns maximum. A 0.3 ns maximum
        step carried both through and left the third record's codes unchanged. The macro
        bench's six conversions do not meet the stop, but a longer whole-macro run can.
      - medium
-     - @@42@@
-     - @@42c@@
+     - The macro deck takes a 0.3 ns maximum step. It gave the same codes, trim codes and wake
+       times at tt, ss and ff as at 1 ns, with power within 0.07% and about 21% more CPU time.
+       The sine deck also takes it, but one of its ss records (phase 0, before the wider TGs
+       and the comparator's new pair) still stopped at 26.5 us.
+     - macro bench at every corner; the sine deck's stop at ss is pending as sine_agreement
 
 Findings from the model, the logic's benches and the flow
 ---------------------------------------------------------

@@ -125,6 +125,13 @@ Sampler
 - **A time constant from the settling area was dominated by solver residue.** About 20 uV of
   residue over 300 ns swamped the integral. The bench takes the time constant from the 63%
   crossing after each 50 mV step.
+- **With the model reading the lag at every level, its lowest SNDR at ss fell to 55.86 dB,
+  under the 56 dB row.** The TGs, near threshold at mid-scale at 1.08 V and -40 C, spread the
+  lag by 1.37 ns over the input. TGs 1.5 times wider (0.75 um of NMOS and 0.495 um of PMOS a
+  unit, drivers scaled alike) take the spread to 0.89 ns and the lowest SNDR to 57.73 dB
+  (model bench at ss). The step-based spread of the sampler bench rose from 0.19 to 0.27 ns at
+  ff, from the added channel capacitance. The pd current at ff is 1.47 uA in the CI run of commit
+  54772e4 against 1.26 uA before it, with the comparator's wider pair in the same change.
 
 Comparator and bias
 -------------------
@@ -189,6 +196,14 @@ Model
   and the model now reads a table of the pedestal and the lag at those nine levels.
 - **The capacitance deck read zero for every plate.** `alter @vb0[acmag]` set nothing in the
   ac analysis; `alter vb0 acmag = 1` does.
+- **The sine table straddled the sampler's lag peak at ss, so the model read about 2.8 dB high
+  there.** On a full-scale 468.75 kHz sine at ss the whole macro gave 56.30 dB where the model
+  on the same sampling instants gave 59.11 dB (make sine, phase 0.25, commit 99d2bd0). The
+  small-signal lag at ss is flat up to about 0.45 V and peaks 1.4 ns higher near 0.6 V, and the
+  sixteen phases of the model's sine put levels at 0.5 and 0.69 V only. The table's pedestal
+  also came from pairs of opposite slope, which carry a term even in the slope (0.93 mV at
+  mid-scale at ss). The model now takes the pedestal from DC samples, the lag at each level
+  from an ac deck (model/lag.sp), and the offset and the even term from the sine's pairs.
 
 Logic and flow
 --------------

@@ -25,35 +25,37 @@ the cdac bench), except where a row names the CI run. doc/datasheet.md gives eve
 the three corners from one CI run. The array is drawn, and every bench that holds it (macro,
 pd, sampler, offset, cdac, model and agreement) simulates its extracted netlist with the other
 blocks' schematics. The comparator and startup benches have no array. The whole-macro run is
-ngspice with every analog block as transistors and the control logic as its RTL under d_cosim.
+ngspice with every analog block as transistors and the control logic as its RTL under d_cosim. The rows
+that the comparator's new pair, the wider TGs and the model's lag deck changed give the figures
+of the run of .ci/run on commit 54772e4 at tt.
 
 | figure | tt | limit | run |
 |---|---|---|---|
 | valid conversions from power-down release | 6 of 6 | at least 6 | macro, extracted array |
 | codes for the centres of 1002, 21, 769, 254, 513, 510 | 1002, 21, 769, 254, 513, 510 | within 32 LSB | macro, extracted array |
 | distance from the end-point line | 0 LSB | at most 1 LSB | macro, extracted array |
-| power from vdd and vref at 1 MS/s, with logic_supply's rail capacitor | 33.4 uW | at most 100 uW | macro, extracted array |
+| power from vdd and vref at 1 MS/s, with logic_supply's rail capacitor | 34.1 uW | at most 100 uW | macro, extracted array |
 | power-down release to first valid code | 2.25 us | at most 5 us (3 us stretch) | macro, extracted array |
-| trim code found at wake-up | 41 | | macro, extracted array |
-| comparator offset after trim, 10 mismatch samples | -0.41 to 0.59 mV | within 2 mV | offset, extracted array, CI run of commit 0e89eb4 |
-| comparator offset at code 32, 10 mismatch samples | -12.7 to -8.1 mV | reported | offset, extracted array, CI run of commit 0e89eb4 |
+| trim code found at wake-up | 42 | | macro, extracted array |
+| comparator offset after trim, 10 mismatch samples | -0.26 to 0.51 mV | within 2 mV | offset, extracted array, CI run of commit 54772e4 |
+| comparator offset at code 32, 10 mismatch samples | -12.1 to -8.9 mV | reported | offset, extracted array, CI run of commit 54772e4 |
 | trim steps 31 to 32, 32 to 33, 0 to 1 | 1.03, 0.99, 1.03 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
 | comparator decision time at 0.25 mV | 5.3 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 101 uV rms | 200 uV (project row) | comparator, schematic |
 | bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
 | bias ready, 10 mismatch samples, tt, ss, ff | 0.48 to 0.81, 1.00 to 1.19, 0.26 to 0.67 us | at most 1.5 us (project row) | startup, schematic, CI runs of commits b78a18f and 0e89eb4 |
 | bias current error when ready rises | 0.002 %, 0.002 % | at most 5 % | startup, schematic |
-| power-down current, with the logic's cells on the clamped rail, ff, 1.32 V, 95 C | 1.26 uA: analog blocks 1.17, header 0.060, rest of logic_supply 0.026, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
+| power-down current, with the logic's cells on the clamped rail, ff, 1.32 V, 95 C | 1.47 uA: analog blocks 1.38, header 0.060, rest of logic_supply 0.026, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
 | top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |
 | TG off to dac_ok, dac_ok to TG on | 0.63 ns, 1.42 ns | 0.2 ns (project rows) | sampler, extracted array |
 | TG off to b9 reference on, reference off to TG on | 1.42 ns, 0.82 ns | 0.2 ns (project rows) | sampler, extracted array |
-| top plate's rise as the top-plate switch opens | 14.0 mV | printed | sampler, extracted array |
+| top plate's rise as the top-plate switch opens | 6.6 mV | printed | sampler, extracted array |
 | MSB step error 31 ns after dac_ok rises | 0.018 LSB | 0.25 LSB (project row) | cdac, extracted array |
 | worst-code DNL, 99.7th percentile of 1000 mismatch draws, the signed-off stream | 0.284 LSB | below 0.5 LSB | model, extracted array |
 | the same over ten further streams, the typical figure | 0.302 to 0.356 LSB, mean 0.328 | | model, extracted array, make dnl-streams |
-| lowest SNDR of 20 draws, full-scale tone at 489.3 kHz | 60.3 dB | at least 56 dB (59 dB stretch) | model, extracted array |
+| lowest SNDR of 20 draws, full-scale tone at 489.3 kHz | 60.4 dB (57.7 dB at ss) | at least 56 dB (59 dB stretch) | model, extracted array |
 | largest code difference, model against transistors, six DC inputs | 0 LSB (also at ss and ff) | at most 1 LSB | agreement, extracted array |
 | failed checks of the logic's self-checking bench | 0 | 0 | logic, RTL around the model |
 | unknown outputs after reset, Icarus | 0 | 0 | logic, RTL |
@@ -66,6 +68,10 @@ ngspice with every analog block as transistors and the control logic as its RTL 
 | the cells' codes and trim codes against the RTL's, same pattern | 4 of 4 equal | all (project row) | rail, the logic's cells |
 | clock cycles from bias_ready_logic to ready after a 5 ns pd pulse | 10, a whole trim search | 10 (project row) | rail, the logic's cells |
 | logic power at 16 MHz, converting | 73.6 uW | reported | flow, routed logic, typical Liberty |
+
+The model's sampled error reads the tracking sampler's lag at each input level from an ac
+deck at the corner. At ss that lag peaks about 1.4 ns high near 0.6 V, where both devices of
+each TG are near threshold, and it sets the model's lowest SNDR there.
 
 CI runs every row at tt, ss (1.08 V, -40 C) and ff (1.32 V, 95 C), and its log holds those
 figures. Rows still open at any corner are listed in signoff/pending with their measured
@@ -82,6 +88,8 @@ findings with the runs that cover them.
 - `make layout`, `make weights` and `make kit-rules` draw the array, print its extracted weights
   and measure the two kit rules.
 - `make crossings` runs each block's shortest bench at the four crossings, outside CI.
+- `make sine CORNER=ss PHASE=0.25` converts a full-scale 468.75 kHz sine on the whole macro
+  and prints its SNDR beside the model's on the same sampling instants, outside CI.
 - `make flow` runs the logic through the OpenROAD flow into build/flow, `make logic` runs the
   logic bench and reset test, and `make logic-netlist` writes the logic's cell netlist for the
   pd bench.

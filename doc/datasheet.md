@@ -57,9 +57,9 @@ and cold, fast and hot at 1.08 V, passives against transistors), outside the sig
 ## Electrical characteristics
 
 Every figure below comes from one sign-off run on a clean clone, the run of .ci/run on commit
-f6630c1, unless its row names another run. Against the CI run of commit 0e89eb4 it adds
-logic_supply to the macro, moves the model's SNDR and power (the rail capacitor's gate
-leakage), and finds the trimmed offsets of one ff sample and the untrimmed ones within 0.13 mV. The source column says whether a figure comes
+54772e4, unless its row names another run. Against the CI run of commit f6630c1 it adds the
+comparator's 32 um pair with 25 fF of estimated wiring on each integrating node, bottom-plate
+TGs 1.5 times wider and the model's lag read at every input level. The source column says whether a figure comes
 from the model, the schematic or the extracted layout. The array is drawn, so every
 transistor-level bench that holds it simulates its extracted netlist, with the other blocks
 on their schematics and the control logic as its RTL under ngspice's d_cosim. The model is the
@@ -73,27 +73,27 @@ extracted array and the block schematics.
 | worst-code DNL, 99.7th percentile of 1000 mismatch draws | 0.283 LSB (ff) | 0.284 LSB | 0.284 LSB (ss) | below 0.5 LSB | model, extracted array |
 | worst-code DNL, largest of the 1000 draws | 0.363 LSB (ff) | 0.363 LSB | 0.364 LSB (ss) | | model, extracted array |
 | worst-code DNL p99.7 of ten further streams of 1000 draws, the typical figure | | 0.302 to 0.356 LSB, mean 0.328 LSB | | | model, extracted array, make dnl-streams at tt |
-| SNDR, lowest of 20 draws, full-scale tone at 489.3 kHz | 58.1 dB (ss) | 60.4 dB | 60.4 dB (tt) | at least 56 dB (59 dB stretch) | model, extracted array |
-| SNDR, mean of the 20 draws | 58.3 dB (ss) | 60.9 dB | 60.9 dB (tt) | | model, extracted array |
-| ENOB of the lowest SNDR | 9.36 bits (ss) | 9.73 bits | 9.73 bits (tt) | | model, extracted array |
+| SNDR, lowest of 20 draws, full-scale tone at 489.3 kHz | 57.7 dB (ss) | 60.4 dB | 60.4 dB (tt) | at least 56 dB (59 dB stretch) | model, extracted array |
+| SNDR, mean of the 20 draws | 58.2 dB (ss) | 60.7 dB | 60.7 dB (tt) | | model, extracted array |
+| ENOB of the lowest SNDR | 9.30 bits (ss) | 9.74 bits | 9.74 bits (tt) | | model, extracted array |
 | INL at six DC inputs from 2% to 98% of full scale, end-point line | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | macro, extracted array |
-| codes for the centres of 1002, 21, 769, 254, 513 and 510 | as ideal | as ideal | as ideal | within 32 LSB | macro, extracted array |
+| codes for the centres of 1002, 21, 769, 254, 513 and 510 | 1001, 21, 768, 253, 512, 509 (ff) | as ideal | as ideal | within 32 LSB | macro, extracted array |
 | offset and gain error of the end-point line through the six codes | 0 LSB, 0 %FS | 0 LSB, 0 %FS | 0 LSB, 0 %FS | reported | macro, extracted array |
-| largest code difference, model against transistors, at the six inputs | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | agreement, extracted array |
-| comparator offset after the trim search, 10 mismatch samples a corner | -0.43 mV (ff) | -0.41 to +0.59 mV | +0.60 mV (ff) | within 2 mV | offset, extracted array |
-| comparator offset at trim code 32, 10 mismatch samples a corner | -16.1 mV (ff) | -12.7 to -8.1 mV | -5.7 mV (ss) | reported | offset, extracted array |
-| trim code found at wake-up, without mismatch | 41 (tt) | 41 | 43 (ss) | | macro, extracted array |
-| trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.63 mV (ss) | 1.03 to 1.06 mV | 1.34 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
-| comparator noise, an estimate from .noise | 80 uV rms (ss) | 117 uV rms | 142 uV rms (ff) | at most 200 uV rms | comparator, schematic |
-| comparator decision time, 0.25 mV beyond the threshold | 4.1 ns (ff) | 6.2 ns | 14.2 ns (ss) | at most 25 ns | comparator, schematic |
-| power from vdd and vref at 1 MS/s, logic excluded, logic_supply included | 25.4 uW (ss) | 33.4 uW | 70.7 uW (ff) | at most 100 uW at tt | macro, extracted array |
+| largest code difference, model against transistors, at the six inputs | 0 LSB | 0 LSB | 1 LSB (ff) | at most 1 LSB | agreement, extracted array |
+| comparator offset after the trim search, 10 mismatch samples a corner | -0.26 mV (tt) | -0.26 to +0.51 mV | +0.82 mV (ff) | within 2 mV | offset, extracted array |
+| comparator offset at trim code 32, 10 mismatch samples a corner | -15.8 mV (ff) | -12.1 to -8.9 mV | -6.2 mV (ss) | reported | offset, extracted array |
+| trim code found at wake-up, without mismatch | 42 (tt) | 42 | 43 (ss, ff) | | macro, extracted array |
+| trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.67 mV (ss) | 0.99 to 1.03 mV | 1.24 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
+| comparator noise, an estimate from .noise | 73 uV rms (ss) | 101 uV rms | 124 uV rms (ff) | at most 200 uV rms | comparator, schematic |
+| comparator decision time, 0.25 mV beyond the threshold | 3.7 ns (ff) | 5.3 ns | 10.1 ns (ss) | at most 25 ns | comparator, schematic |
+| power from vdd and vref at 1 MS/s, logic excluded, logic_supply included | 25.6 uW (ss) | 34.1 uW | 72.7 uW (ff) | at most 100 uW at tt | macro, extracted array |
 | logic power at 16 MHz, converting | | 73.6 uW | | reported | flow, routed logic, typical Liberty |
-| power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 1.26 uA: analog blocks 1.17 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
+| power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 1.47 uA: analog blocks 1.38 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
 | power-down release to the first valid code | 2.12 us (ff) | 2.25 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
 | bias ready after pd release and after a vdd ramp | 0.27 us (ff) | 0.80 us, 0.76 us | 1.17 us (ss) | at most 1.5 us | startup, schematic |
 | bias ready, 10 mismatch samples a corner | 0.26 us (ff) | 0.48 to 0.81 us | 1.19 us (ss) | at most 1.5 us | startup, schematic |
-| spread of the track time constant over vin | 0.19 ns (ff) | 0.22 ns | 0.26 ns (ss) | 0.5 ns budget | sampler, extracted array |
-| lag of the sampled input behind the sampling edge | 8.1 ns (ff) | 9.6 to 9.8 ns | 14.0 ns (ss) | | model bench's sampler deck, extracted array |
+| spread of the track time constant over vin, from steps | 0.19 ns (ss) | 0.22 ns | 0.27 ns (ff) | 0.5 ns budget | sampler, extracted array |
+| small-signal lag of the tracking sampler over the input range | 8.8 ns (ff) | 10.2 to 10.6 ns | 15.1 ns (ss) | | model bench's lag deck, extracted array |
 | top-plate switch time constant with the array on the top plate | 1.0 ns (ff) | 1.9 ns | 4.7 ns (ss) | at most 5 ns | sampler, extracted array |
 | worst setup or hold slack of the logic at 16 MHz, slow and fast corners, 5% derate | | 0.125 ns | | at least 0 | flow, routed logic |
 | antenna diode cells on clk, pd, bias_ready and comp of the routed logic | | 0 | | 0 | flow, routed logic |
@@ -148,10 +148,11 @@ A conversion takes 16 cycles of the 16 MHz clock.
 | 14 | data[9:0] is loaded and valid is high |
 | 15 | the bottom plates are grounded with the top-plate switch closed, then track starts again |
 
-The code in data belongs to the sample taken 11 cycles before valid rises. The sampled input
-lags the clock edge that ends cycle 3 by 9.6 to 9.8 ns at tt (model bench, mostly the 500 ohm
-source on the array through the TGs). The lag is the same for every input level within 0.24 ns
-at tt and 0.56 ns at ss, which sets the model's lowest SNDR at ss.
+The code in data belongs to the sample taken 11 cycles before valid rises. The tracking
+sampler's small-signal lag, mostly the 500 ohm source on the array through the TGs, is 10.2 to
+10.6 ns over the input range at tt and 14.2 to 15.1 ns at ss, where it peaks near 0.6 V as both
+devices of each TG approach threshold (model bench's lag deck, CI run of commit 54772e4). That
+spread sets the model's lowest SNDR at ss.
 
 ## Wake-up
 

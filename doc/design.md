@@ -3,8 +3,9 @@
 ## Comparator offset and trim
 
 The untrimmed offset of about -10 mV at tt comes mostly from the top-plate switch. The
-comparator alone gives -0.52 mV at code 32, while the top plate rises 14.0 mV as the switch
-opens in the sampler bench, whose load and timing differ from the offset bench's. The trim
+comparator alone gives -0.84 mV at code 32, while the top plate rises 6.6 mV as the switch
+opens in the sampler bench, whose load and timing differ from the offset bench's (14.0 mV
+before the TGs were made 1.5 times wider). The trim
 search opens the same switch, so it removes that rise with the comparator's own offset. In the
 CI runs of commits dabe12a and b78a18f the trimmed offset over ten samples lay from -0.39 to
 +0.60 mV at tt (half step 0.52 mV, mean +0.11 mV) and from -0.46 to +0.71 mV at ff (half step
@@ -12,11 +13,14 @@ CI runs of commits dabe12a and b78a18f the trimmed offset over ten samples lay f
 against a half step of 0.32 mV (mean +0.15 mV). The CI run of commit 0e89eb4, whose windows sit
 in the first two conversions after ready, gave -0.41 to +0.59 mV at tt (mean +0.10 mV), -0.43
 to +0.73 mV at ff (mean +0.22 mV) and +0.01 to +0.39 mV at ss, all ten positive (mean +0.15
-mV). The item stands in signoff/pending.
+mV). With the comparator's 32 um pair and the wider TGs (CI run of commit 54772e4) the residual
+lies from -0.26 to +0.51 mV at tt (mean +0.14 mV, eight of ten positive), -0.20 to +0.50 mV at
+ss (mean +0.06 mV, seven positive, half step 0.34 mV) and -0.22 to +0.82 mV at ff (mean +0.29
+mV, eight positive, half step 0.62 mV). The item stands in signoff/pending.
 
 The planted trim fault (each trim bank on the other integrating node) makes the comparator
-bench print negative trim steps at all three corners (-1.06, -0.65 and -1.34 mV from code 31
-to 32 at tt, ss and ff, signoff sim of the faulty copy), and the cdac configuration's layout
+bench print negative trim steps at all three corners (-1.03, -0.69 and -1.24 mV from code 31
+to 32 at tt, ss and ff, the faulty copy in the CI run of commit 54772e4), and the cdac configuration's layout
 fault is caught by LVS. The other two planted faults are one MSB unit left out of the
 placement table, so that the schematic and the drawn array both hold 511 units on b9
 (dnl_model on the model bench), and the trial bit kept when comp says the DAC is above the

@@ -27,26 +27,34 @@ held to two cores, and the minutes of each bench summed over its run folders
 one thread each). Where more simulations ran than cores, that table counts their wall time,
 which exceeds their CPU time.
 
-| runs of | count | minutes, CI run of 2acf0de | minutes, CI run of 0e89eb4 | minutes, run of f6630c1, shared machine |
-|---|---|---|---|---|
-| offset, 10 samples at each corner | 30 | 204.7 | 128.3 | 269.3 |
-| agreement: macro and block decks | 3 | 41.1 | 70.3 (39.5 CPU) | 125.3 |
-| model: block decks, draws, tones | 3 | 19.0 | 41.8 (21.4 CPU) | 91.0 |
-| startup, nominal and 10 samples at each corner | 33 | 36.7 | 25.3 | 34.1 |
-| macro | 3 | 21.5 | 19.9 | 38.6 |
-| pd, ff | 1 | 11.0 | 11.9 (7.8 CPU) | 21.8 |
-| rail, tt | 1 | | | 14.8 |
-| comparator, sampler, flow, logic, the array's configuration | 11 | 13.5 | 15.1 | 18.3 |
-| planted faults | 7 | 25.6 | 25.3 | 29.7 |
-| total of the table | 91 | 373.0 | 338.1 | 642.9 |
-| whole run: wall time on 8 cores | | 3431 s | 2412 s | 5007 s |
-| whole run: CPU minutes | | 367.6 | 277.8 | 405.9 |
-| two cores, an estimate (CPU minutes over two) | | 184 minutes | 139 minutes | 203 minutes |
+| runs of | count | minutes, CI run of 2acf0de | minutes, CI run of 0e89eb4 | minutes, run of f6630c1, shared machine | minutes, run of 54772e4 |
+|---|---|---|---|---|---|
+| offset, 10 samples at each corner | 30 | 204.7 | 128.3 | 269.3 | 152.2 |
+| agreement: macro and block decks | 3 | 41.1 | 70.3 (39.5 CPU) | 125.3 | 203.9 |
+| model: block decks, draws, tones | 3 | 19.0 | 41.8 (21.4 CPU) | 91.0 | 61.4 |
+| startup, nominal and 10 samples at each corner | 33 | 36.7 | 25.3 | 34.1 | 76.4 |
+| macro | 3 | 21.5 | 19.9 | 38.6 | 34.4 |
+| pd, ff | 1 | 11.0 | 11.9 (7.8 CPU) | 21.8 | 11.3 |
+| rail, tt | 1 | | | 14.8 | 27.6 |
+| comparator, sampler, flow, logic, the array's configuration | 11 | 13.5 | 15.1 | 18.3 | 49.4 |
+| planted faults | 7 | 25.6 | 25.3 | 29.7 | 45.3 |
+| total of the table | 91 | 373.0 | 338.1 | 642.9 | 661.7 |
+| whole run: wall time on 8 cores | | 3431 s | 2412 s | 5007 s | 5728 s |
+| whole run: CPU minutes | | 367.6 | 277.8 | 405.9 | 418.2 |
+| two cores, an estimate (CPU minutes over two) | | 184 minutes | 139 minutes | 203 minutes | 209 minutes |
 
 The run of .ci/run on a clean clone of commit f6630c1 added the rail bench at tt and the model's
 held-input and kickback decks, and two to three other simulations ran beside it throughout, so
 its figures are high by an amount that was not measured. The budget of 370 CPU minutes is
 therefore not shown for it, and ci_time stays in signoff/pending.
+
+The run of .ci/run on a clean clone of commit 54772e4 had the machine to itself. It adds the
+lag deck to the model and agreement benches, the macro's 0.3 ns maximum step, the comparator's
+wider pair and the wider TGs, and took 418.2 CPU minutes and 5728 s, over the budget of 370.
+The rail bench started after every other bench and ran alone for about 28 minutes, and the
+planted faults ran 749 s after the rest, so the wall time has a serial tail of about 40 minutes.
+The agreement bench repeats the macro run and the model bench's block decks at every corner.
+ci_time stays in signoff/pending.
 
 Both runs were on a clean clone with an empty HOME, on the same 8-core host, with nothing else
 running; the run of 2acf0de was timed with /usr/bin/time, since its .ci/run printed only its
