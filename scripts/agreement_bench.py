@@ -38,8 +38,7 @@ def main():
         model_bench.print_parameters(parameters)
 
         # The transistors are silent in transient, so the model's DC run is noiseless too.
-        args = [arg for arg in model_bench.plusargs(parameters) if not arg.startswith("+noise_mv=")]
-        args.append("+noise_mv=0")
+        args = model_bench.noiseless_plusargs(parameters)
         binary = model_bench.build_model(folder)
         model_pairs = macro_figures.read_codes(model_bench.run_model(binary, folder, "dc", args))
 

@@ -425,6 +425,12 @@ def plusargs(parameters):
     return args
 
 
+def noiseless_plusargs(parameters):
+    """The model's plusargs with its comparator noise at zero, for runs set beside transient ones."""
+    args = [arg for arg in plusargs(parameters) if not arg.startswith("+noise_mv=")]
+    return args + ["+noise_mv=0"]
+
+
 def build_model(folder):
     sources = [os.path.join(ROOT, "model", "hurrywake_model.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
     try:

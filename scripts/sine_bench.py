@@ -261,8 +261,7 @@ def run_model(binary, folder, parameters, phase, transistor):
     """The model on the transistors' clock edges. Should the transistors' bias-ready time sit within
     a ns of an edge, their synchroniser may take it one edge later than the first guess, and the
     model runs once more, shifted by whole periods to the transistors' ready."""
-    args = [arg for arg in model_bench.plusargs(parameters) if not arg.startswith("+noise_mv=")]
-    args.append("+noise_mv=0")
+    args = model_bench.noiseless_plusargs(parameters)
     bias_ns = model_bias_ready_ns(transistor["figures"]["bias_ready_ns"])
     for _ in range(2):
         text = model_bench.run_model(binary, folder, "sine", args + model_arguments(phase, bias_ns))
