@@ -65,7 +65,11 @@ xload_n comp_b comp 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u
 rnoise_a xcomp.xa 0 {noise_load} noisy=0
 rnoise_b xcomp.xb 0 {noise_load} noisy=0
 
-.tran 20p 134.5n 0 0.2n
+* A maximum step of 1 ns in place of 0.2 ns gave the same thresholds, trim steps and noise at
+* tt, ss and ff to the searches' last bit, and decision times within 0.05 ns (10.03 against
+* 10.08 ns at ss), with about 60% of the time points at tt (signoff sim of this bench at each
+* corner against the run of .ci/run on commit 54772e4).
+.tran 20p 134.5n 0 1n
 .control
 set num_threads=1
 save v(comp)
@@ -159,7 +163,7 @@ let overdrive = offset_mv*1m + 0.25m
 alterparam offset = $&overdrive
 reset
 save v(clk) v(comp) i(vddc) v(xcomp.tail) v(xcomp.outb)
-tran 20p 260n 0 0.2n
+tran 20p 260n 0 1n
 meas tran clk_fall_s when v(clk)=$&vmid fall=2
 meas tran comp_rise_s when v(comp)=$&vmid rise=1 from=$&clk_fall_s
 meas tran integrated_s when v(xcomp.outb)=0.1 rise=1 from=$&clk_fall_s

@@ -51,7 +51,11 @@ xcomp top vcm vdd 0 0 0 0 0 0 0 0 vbp comp vdd 0 comparator
 
 .nodeset v(vref)=1 v(vcm)=0.5 v(vin)=0.98 v(top)=0.5
 
-.tran 1n 17.42u
+* The run ends 45 ns after its last sample. The bench gives sine_samples in its preamble: 16
+* for the model bench; none for the agreement bench, whose inputs are held at DC, so that only
+* the trim search and the first sample after wake-up are simulated.
+.csparam sine_samples={sine_samples}
+.tran 1n {1420n + 1000n*sine_samples}
 
 .control
 set num_threads=1
@@ -72,7 +76,7 @@ echo "trim_first_mv = $&trim_first_mv"
 
 * SAMPLES
 let sample = 0
-while sample < 17
+while sample < sine_samples + 1
   let t_read = 1375n + 1000n*sample + 40n
   foreach node top vcm b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt
     meas tran level find v($node) at=$&t_read

@@ -30,10 +30,12 @@ def largest_difference(transistor_pairs, model_pairs):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        # the block decks and the whole macro run side by side, one thread each
+        # The block decks and the whole macro run side by side, one thread each. The six inputs
+        # are held at DC, so the sampler deck stops after its first sample and the lag deck is
+        # left out (model_bench.sampler).
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             macro_log = pool.submit(model_bench.run_ngspice, "macro", model_bench.deck_text("benches/macro.sp"), folder)
-            parameters = model_bench.block_parameters(folder, pool)
+            parameters = model_bench.block_parameters(folder, pool, moving=False)
             log = macro_log.result()
         model_bench.print_parameters(parameters)
 

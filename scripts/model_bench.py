@@ -362,31 +362,40 @@ def held_table(log, array):
 def sampler(log, array, vref, held, lags):
     """Top plate over grounded plates in the trim search as it opens and its drift while it
     floats, the terms of the sine's sampled error beyond the held pedestal and the small-signal
-    lag, and the extra error of the first sample after wake-up beyond a held input's."""
-    count = SAMPLER_SINE_SAMPLES + 1
+    lag, and the extra error of the first sample after wake-up beyond a held input's. With lags
+    None the deck ran no sine (inputs held at DC), and the sine's terms and the lag are left
+    empty: each is multiplied by the input's slope or curvature, which a held input lacks."""
+    sine_samples = 0 if lags is None else SAMPLER_SINE_SAMPLES
     figures = read_figures(log, ["trim_first_mv", "trim_pedestal_mv"], "sampler")
     first_ns, last_ns = SAMPLER_TRIM_READS_NS
     drift_mv_per_ns = (figures["trim_pedestal_mv"] - figures["trim_first_mv"]) / (last_ns - first_ns)
-    values = sampled_inputs(read_samples(log, count, "sampler"), array)
+    values = sampled_inputs(read_samples(log, sine_samples + 1, "sampler"), array)
+    level = SAMPLER_FIRST_LEVEL
+    first_error_mv = (values[0] - level) * 1000.0
+    terms = {
+        "trim_pedestal_mv": figures["trim_first_mv"] - drift_mv_per_ns * first_ns,
+        "drift_mv_per_us": drift_mv_per_ns * 1000.0,
+        "error_table": [],
+        "lag_table": [],
+        "held_table": held,
+        "first_error_mv": first_error_mv,
+        "first_extra_mv": first_error_mv - table_value(held, level, 1),
+        "first_level": level,
+    }
+    if lags is None:
+        return terms
     references = sine_references(vref, SAMPLER_SINE_SAMPLES)
     levels = [level for level, _ in references]
     slopes = [slope for _, slope in references]
     curvatures = [sine_curvature(level, vref) for level in levels]
     errors_mv = [(value - level) * 1000.0 for value, level in zip(values[1:], levels)]
     table = error_table(levels, slopes, curvatures, errors_mv, held, lags)
-    level = SAMPLER_FIRST_LEVEL
-    first_error_mv = (values[0] - level) * 1000.0
-    return {
-        "trim_pedestal_mv": figures["trim_first_mv"] - drift_mv_per_ns * first_ns,
-        "drift_mv_per_us": drift_mv_per_ns * 1000.0,
+    terms.update({
         "error_table": table,
         "lag_table": lags,
         "end_residual_mv": end_residual_mv(levels, slopes, curvatures, errors_mv, held, lags, table),
-        "held_table": held,
-        "first_error_mv": first_error_mv,
-        "first_extra_mv": first_error_mv - table_value(held, level, 1),
-        "first_level": level,
-    }
+    })
+    return terms
 
 
 # MODEL RUNS
@@ -456,28 +465,32 @@ def run_model(binary, folder, mode, args):
         return handle.read()
 
 
-def block_parameters(folder, pool):
-    """Every parameter of the model from this corner's block runs, which run side by side in pool."""
+def block_parameters(folder, pool, moving=True):
+    """Every parameter of the model from this corner's block runs, which run side by side in pool.
+    With moving False, for inputs held at DC, the sampler deck stops after the first sample after
+    wake-up and the lag deck is not run (see sampler)."""
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist_text = handle.read()
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     comparator_log = pool.submit(run_ngspice, "comparator", deck_text("benches/comparator.sp"), folder)
-    sampler_log = pool.submit(run_ngspice, "sampler", deck_text("model/sampler.sp"), folder)
+    sine_samples = SAMPLER_SINE_SAMPLES if moving else 0
+    sampler_deck = deck_text("model/sampler.sp", f".param sine_samples={sine_samples}")
+    sampler_log = pool.submit(run_ngspice, "sampler", sampler_deck, folder)
     levels = " ".join(f"held_level{index}={level}" for index, level in enumerate(HELD_LEVELS))
     held_log = pool.submit(run_ngspice, "held", deck_text("model/held.sp", f".param {levels}"), folder)
-    lag_log = pool.submit(run_ngspice, "lag", deck_text("model/lag.sp"), folder)
+    lag_log = pool.submit(run_ngspice, "lag", deck_text("model/lag.sp"), folder) if moving else None
     array = capacitances(folder, netlist_text)
     width = top_plate_width_um(array)
     kick_deck = deck_text("model/kickback.sp", f".param top_w={width:.3f}u")
     kick_log = pool.submit(run_ngspice, "kickback", kick_deck, folder)
     comparator_terms = comparator(comparator_log.result())
     comparator_terms.update(kick(kick_log.result(), comparator_terms["threshold_mv"]))
+    lags = lag_table(lag_log.result(), array) if moving else None
     return {
         "vref": vref,
         "array": array,
         "comparator": comparator_terms,
-        "sampler": sampler(sampler_log.result(), array, vref, held_table(held_log.result(), array),
-                           lag_table(lag_log.result(), array)),
+        "sampler": sampler(sampler_log.result(), array, vref, held_table(held_log.result(), array), lags),
     }
 
 
@@ -498,6 +511,9 @@ def print_parameters(parameters):
     held = [pedestal for _, pedestal in sampler_terms["held_table"]]
     print(f"held_pedestal_min_mv = {min(held):.3f}")
     print(f"held_pedestal_max_mv = {max(held):.3f}")
+    if not sampler_terms["lag_table"]:
+        print("moving-input terms: not simulated, the inputs are held at DC")
+        return
     lags = [lag for _, lag in sampler_terms["lag_table"]]
     offsets = [offset for _, offset, _ in sampler_terms["error_table"]]
     evens = [even for _, _, even in sampler_terms["error_table"]]

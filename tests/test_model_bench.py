@@ -302,6 +302,25 @@ class HeldAndFirst(unittest.TestCase):
             self.assertAlmostEqual(offset, offset_of(level), places=4)
             self.assertAlmostEqual(even, even_of(level), places=4)
 
+    def test_held_inputs_read_the_first_sample_alone(self):
+        # the agreement bench's deck stops after the first sample, and the tables stay empty
+        log = "trim_pedestal_mv = 8.5015\ntrim_first_mv = 8.64\n" + sample_lines([[0.5, 0.5] + [0.98 - 0.0062] * 11])
+        terms = model_bench.sampler(log, self.ARRAY, 1.0, HELD, None)
+        self.assertAlmostEqual(terms["first_error_mv"], -6.2, places=6)
+        self.assertAlmostEqual(terms["first_extra_mv"], 0.3, places=6)
+        self.assertAlmostEqual(terms["drift_mv_per_us"], -0.4, places=9)
+        self.assertEqual((terms["error_table"], terms["lag_table"]), ([], []))
+        args = [arg for arg in model_bench.plusargs({
+            "vref": 1.0, "array": Plusargs.ARRAY, "sampler": terms,
+            "comparator": {"threshold_mv": -0.5, "trim_step_mv": 1.0, "trim_step_up_mv": 0.97,
+                           "half_step_mv": 0.5, "noise_mv": 0.1, "kick_mv": -0.19}})]
+        self.assertIn("+lag_points=0", args)
+        self.assertIn("+sine_points=0", args)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.sampler(log.replace("sample 0 b9", "sample 0 bx"), self.ARRAY, 1.0, HELD, None)
+        with self.assertRaises(KeyError):
+            terms["end_residual_mv"]
+
 
 def kick_log(at_32, at_40):
     return f"floating_offset_mv = {at_32}\nfloating_offset_40_mv = {at_40}\n"
@@ -410,11 +429,12 @@ class DnlDraws(unittest.TestCase):
 
 
 class Plusargs(unittest.TestCase):
+    ARRAY = {"units": {plate: 1 for plate in model_bench.PLATES}, "unit_ff": 11.7, "unit_area_um2": 7.5,
+             "plate_ff": {plate: 11.7 for plate in model_bench.PLATES}, "parasitic_ff": 900.0}
+
     def test_new_terms_reach_the_model(self):
-        array = {"units": {plate: 1 for plate in model_bench.PLATES}, "unit_ff": 11.7, "unit_area_um2": 7.5,
-                 "plate_ff": {plate: 11.7 for plate in model_bench.PLATES}, "parasitic_ff": 900.0}
         parameters = {
-            "vref": 1.0, "array": array,
+            "vref": 1.0, "array": self.ARRAY,
             "comparator": {"threshold_mv": -0.5, "trim_step_mv": 1.0, "trim_step_up_mv": 0.97, "half_step_mv": 0.5,
                            "noise_mv": 0.1, "kick_mv": -0.19},
             "sampler": {"trim_pedestal_mv": 8.6, "drift_mv_per_us": 0.14, "first_extra_mv": 0.0, "first_level": 0.98,
