@@ -66,12 +66,17 @@ def deck_parameters(phase):
             f"tone_phase={tone_phase_rad(phase):.12f} t_release={RELEASE_NS}n")
 
 
-def model_arguments(phase, bias_ready_ns):
-    """The model's tone, release and bias start, the last taken from the transistors' run."""
+def model_arguments(phase, bias_ready_ns, shift_ns=0.0):
+    """The model's tone, release and bias start, the last taken from the transistors' run. The
+    tone starts shift_ns later than the deck's, so that a model sampling shift_ns from the
+    transistors reads the input that they read."""
     release_ns = RELEASE_NS + 0.25
     if not bias_ready_ns > release_ns:
         raise BenchError(f"bias ready at {bias_ready_ns:.3f} ns, before the release at {release_ns} ns")
-    return [f"+tone_hz={TONE_HZ:.6f}", f"+tone_start_ns={FIRST_EDGE_NS}", f"+tone_phase_rad={tone_phase_rad(phase):.12f}",
+    if not (math.isfinite(shift_ns) and abs(shift_ns) <= INSTANT_LIMIT_NS):
+        raise BenchError(f"an input shift of {shift_ns} ns, beyond {INSTANT_LIMIT_NS} ns")
+    return [f"+tone_hz={TONE_HZ:.6f}", f"+tone_start_ns={FIRST_EDGE_NS + shift_ns:.4f}",
+            f"+tone_phase_rad={tone_phase_rad(phase):.12f}",
             f"+release_ns={release_ns}", f"+conversions={CONVERSIONS}",
             f"+ready_delay_ns={bias_ready_ns - release_ns:.4f}"]
 
@@ -193,6 +198,23 @@ def largest_instant_difference(transistor_ns, model_ns):
     return adc_metrics.largest_magnitude(instant_differences(transistor_ns, model_ns))
 
 
+def input_shift_ns(transistor_ns, model_ns):
+    """The mean of the model's instants less the transistors'. The d_cosim bridges put the
+    macro's top-plate opening about 2.1 ns after the model's clock edge, and a tone started that
+    much earlier for the model gives it the transistors' input levels."""
+    differences = instant_differences(transistor_ns, model_ns)
+    if max(differences) - min(differences) > SPACING_LIMIT_NS:
+        raise BenchError(f"the instants differ by {min(differences):.3f} to {max(differences):.3f} ns, not by one shift")
+    return sum(differences) / len(differences)
+
+
+def code_differences(transistor_codes, model_codes):
+    """The model's code less the transistors' at each judged conversion."""
+    if len(transistor_codes) != len(model_codes) or not transistor_codes:
+        raise BenchError("the two records hold different numbers of codes")
+    return [model - transistor for transistor, model in zip(transistor_codes, model_codes)]
+
+
 # FIGURES
 def error_power_lsb2(codes, tone_bin=TONE_BIN):
     """Mean square in LSB^2 of all that SNDR counts as noise and distortion: the record less its
@@ -258,9 +280,11 @@ def run_macro(folder, phase):
 
 
 def run_model(binary, folder, parameters, phase, transistor):
-    """The model on the transistors' clock edges. Should the transistors' bias-ready time sit within
-    a ns of an edge, their synchroniser may take it one edge later than the first guess, and the
-    model runs once more, shifted by whole periods to the transistors' ready."""
+    """The model on the transistors' clock edges and input levels, and the shift of its tone.
+    Should the transistors' bias-ready time sit within a ns of an edge, their synchroniser may
+    take it one edge later than the first guess, and the model runs once more, shifted by whole
+    periods to the transistors' ready. The model then runs again with its tone shifted by the
+    instants' difference (input_shift_ns), and must sample at the same instants as before."""
     args = model_bench.noiseless_plusargs(parameters)
     bias_ns = model_bias_ready_ns(transistor["figures"]["bias_ready_ns"])
     for _ in range(2):
@@ -268,9 +292,17 @@ def run_model(binary, folder, parameters, phase, transistor):
         model = read_record(text, MODEL_FIGURES, "model_sine.txt")
         periods = round((transistor["figures"]["ready_ns"] - model["figures"]["ready_ns"]) / CLOCK_NS)
         if periods == 0:
-            return model
+            break
         bias_ns += periods * CLOCK_NS
-    raise BenchError("the model's ready does not follow its bias start onto the transistors' clock edge")
+    else:
+        raise BenchError("the model's ready does not follow its bias start onto the transistors' clock edge")
+    shift_ns = input_shift_ns(transistor["instants_ns"], model["instants_ns"])
+    text = model_bench.run_model(binary, folder, "sine", args + model_arguments(phase, bias_ns, shift_ns))
+    aligned = read_record(text, MODEL_FIGURES, "model_sine.txt")
+    moved = largest_instant_difference(model["instants_ns"], aligned["instants_ns"])
+    if abs(moved) > 0.01:
+        raise BenchError(f"the shifted tone moved the model's sampling instants by {moved:.3f} ns")
+    return aligned, shift_ns
 
 
 def write_table(path, transistor, model, levels, ideal):
@@ -299,7 +331,7 @@ def main():
             parameters = model_bench.block_parameters(folder, block_pool)
             transistor = macro.result()
         model_bench.print_parameters(parameters)
-        model = run_model(binary, folder, parameters, phase, transistor)
+        model, shift_ns = run_model(binary, folder, parameters, phase, transistor)
 
         levels = tone_level(transistor["instants_ns"], vref, phase)
         ideal = ideal_codes(levels, vref)
@@ -307,7 +339,7 @@ def main():
         instant_ns = largest_instant_difference(transistor["instants_ns"], model["instants_ns"])
         figures = comparison(transistor["codes"][1:], model["codes"][1:], ideal[1:])
         lags_ns = [record_lag_ns(record["codes"][1:], levels[1:]) for record in (transistor, model)]
-        code_diff = adc_metrics.largest_magnitude([m - t for t, m in zip(transistor["codes"][1:], model["codes"][1:])])
+        code_diffs = code_differences(transistor["codes"][1:], model["codes"][1:])
     except (BenchError, model_bench.BenchError, ValueError, OSError, KeyError) as error:
         print(f"sine_bench: {error}", file=sys.stderr)
         return 1
@@ -318,6 +350,7 @@ def main():
     print(f"model_trim_code = {model['figures']['trim_code']:.0f}")
     print(f"ready_us = {transistor['figures']['ready_ns'] / 1e3:.4f}")
     print(f"instant_diff_max_ns = {instant_ns:.3f}")
+    print(f"input_shift_ns = {shift_ns:.3f}")
     if abs(instant_ns) > INSTANT_LIMIT_NS:
         print(f"sine_bench: the model samples {instant_ns:.3f} ns from the transistors, beyond {INSTANT_LIMIT_NS} ns",
               file=sys.stderr)
@@ -327,7 +360,9 @@ def main():
     for name in ("transistor", "model", "ideal"):
         print(f"beyond_{name}_lsb = {figures[f'beyond_{name}_lsb']:.3f}")
     print(f"sndr_model_less_transistor_db = {figures['sndr_model_less_transistor_db']:.3f}")
-    print(f"code_diff_max_lsb = {code_diff:.0f}")
+    print(f"code_diff_max_lsb = {adc_metrics.largest_magnitude(code_diffs):.0f}")
+    print(f"code_diff_mean_lsb = {sum(code_diffs) / len(code_diffs):.3f}")
+    print(f"codes_differing = {sum(1 for difference in code_diffs if difference)}")
     print(f"lag_transistor_ns = {lags_ns[0]:.2f}")
     print(f"lag_model_ns = {lags_ns[1]:.2f}")
     return 0

@@ -88,6 +88,21 @@ class Phases(unittest.TestCase):
         with self.assertRaises(sine_bench.BenchError):
             sine_bench.model_arguments(0.5, 150.0)
 
+    def test_shifted_tone_gives_the_transistors_levels(self):
+        # the model samples 2.1 ns before the transistors; its tone must start 2.1 ns earlier
+        args = sine_bench.model_arguments(0.5, 1300.25, -2.1)
+        self.assertIn("+tone_start_ns=29.1500", args)
+        self.assertIn("+tone_start_ns=31.2500", sine_bench.model_arguments(0.5, 1300.25))
+        start_ns = float([arg for arg in args if arg.startswith("+tone_start_ns=")][0].split("=")[1])
+        transistor_ns = numpy.array([1231.25, 2231.27, 3231.26])
+        model_ns = transistor_ns - 2.1
+        phase_rad = sine_bench.tone_phase_rad(0.5)
+        model_levels = 0.5 + 0.5 * numpy.sin(2.0 * math.pi * sine_bench.TONE_HZ * (model_ns - start_ns) * 1e-9 + phase_rad)
+        numpy.testing.assert_allclose(model_levels, sine_bench.tone_level(transistor_ns, 1.0, 0.5), atol=1e-12)
+        for shift_ns in (6.0, math.nan):
+            with self.assertRaises(sine_bench.BenchError):
+                sine_bench.model_arguments(0.5, 1300.25, shift_ns)
+
 
 class Figures(unittest.TestCase):
     def test_harmonic_of_known_size(self):
@@ -185,6 +200,21 @@ class Instants(unittest.TestCase):
             sine_bench.largest_instant_difference([1000.0, 2000.0], [1000.0])
         with self.assertRaises(sine_bench.BenchError):
             sine_bench.largest_instant_difference([], [])
+
+    def test_input_shift_is_the_mean_difference_with_its_sign(self):
+        transistor, model = [1002.10, 2002.12, 3002.11], [1000.0, 2000.0, 3000.0]
+        self.assertAlmostEqual(sine_bench.input_shift_ns(transistor, model), -2.11)
+        self.assertAlmostEqual(sine_bench.input_shift_ns(model, transistor), 2.11)
+        with self.assertRaises(sine_bench.BenchError):
+            sine_bench.input_shift_ns([1002.1, 2002.1, 3005.1], model)
+        with self.assertRaises(sine_bench.BenchError):
+            sine_bench.input_shift_ns([], [])
+
+    def test_code_differences_keep_their_sign(self):
+        self.assertEqual(sine_bench.code_differences([510, 20, 700], [511, 20, 699]), [1, 0, -1])
+        self.assertEqual(sine_bench.code_differences([511, 20, 699], [510, 20, 700]), [-1, 0, 1])
+        with self.assertRaises(sine_bench.BenchError):
+            sine_bench.code_differences([510, 20], [510])
 
     def test_model_takes_bias_ready_on_the_same_edge(self):
         # edges at 31.25 + 62.5 k; 1000 ns is taken at 1031.25 ns

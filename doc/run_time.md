@@ -56,6 +56,44 @@ planted faults ran 749 s after the rest, so the wall time has a serial tail of a
 The agreement bench repeats the macro run and the model bench's block decks at every corner.
 ci_time stays in signoff/pending.
 
+Commit 60c7031 makes three cuts, each checked with signoff sim outside CI against the run of
+.ci/run on commit 54772e4, on a machine shared with three to five other simulations (the make
+sine records), so its CPU figures are indicative only:
+- The agreement bench's six inputs are held at DC, and the model's lag, the sine's terms and the
+  curvature term are each multiplied by the input's slope or curvature, which a held input
+  lacks (the model test test_slope_terms_leave_a_held_input). Its sampler deck therefore stops
+  after the first sample after wake-up, at 1.42 us in place of 17.42 us, and its lag deck is
+  left out. At tt every parameter that it prints and all six codes are as in the CI run of
+  54772e4 (code difference 0), and the whole bench took 887 CPU seconds; the sampler deck ran
+  4 s, against 204 CPU seconds for the full deck, and the lag deck 46 CPU seconds. The model
+  bench, whose sampler deck now takes its count of sine samples from the bench, printed every
+  figure at tt as in that CI run.
+- The comparator and kickback decks take a 1 ns maximum step in place of 0.2 ns. At tt, ss and
+  ff every threshold, trim step and noise figure of the comparator bench, and both floating
+  thresholds of the kickback deck, came out the same; the decision time moved by at most
+  0.05 ns (10.03 against 10.08 ns at ss). Each search run holds about 636 time points in place
+  of 1070. The comparator deck runs 15 times in a CI run (the comparator, model and agreement
+  benches and two planted faults at three corners) and the kickback deck 9 times.
+- The rail bench's rows come first among the project rows. In the run of 54772e4 signoff
+  started the benches in the order of the first row that reads each, locked rows first, and the
+  rail bench started 54 minutes in and ran alone for its last 23 minutes.
+
+A trial that did not land: ngspice sets trtol = 1 wherever XSPICE devices are present (the
+d_cosim logic and the bench flops), which the macro and offset decks hold, so the trial of
+trtol = 20 above changed nothing. The option xtrtol = 7 keeps the default trtol. On offset tt
+sample 1 it took 15,285 time points in place of 25,191 and 213 CPU seconds in place of 270,
+with the same trim code (42), but the trimmed offset moved from +0.013 to -0.186 mV and the
+untrimmed from -10.027 to -9.944 mV, beyond the search's 0.1 mV, so both benches keep trtol = 1.
+The macro deck was not tried with it.
+
+The plan's step that merges the macro, model and agreement benches moves figures that locked
+rows read (macro.power_uw, model.dnl_p997_lsb, agreement.code_diff_lsb) to other bench names,
+and the project cannot change the locked rows, so that step waits for the lock to change.
+Until then the agreement bench simulates the whole macro a second time at every corner; one
+whole-macro run at tt took 948 CPU seconds beside one other run (above) and about 580 in the
+agreement bench here (its 887 less its block decks, taken from their own runs), so the six
+runs of the two benches are roughly 60 to 100 of the run's CPU minutes.
+
 Both runs were on a clean clone with an empty HOME, on the same 8-core host, with nothing else
 running; the run of 2acf0de was timed with /usr/bin/time, since its .ci/run printed only its
 wall time. The CPU figures in brackets were sampled with ps every 5 s during the run of 0e89eb4
