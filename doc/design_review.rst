@@ -464,7 +464,7 @@ Findings from the model, the logic's benches and the flow
 ---------------------------------------------------------
 
 These came from the runs that built the model, the logic's benches and the flow, each named in
-the last column. They are numbered R1 to R6, apart from the reviews' findings.
+the last column. They are numbered R1 to R7, apart from the reviews' findings.
 
 .. list-table::
    :header-rows: 1
@@ -518,3 +518,18 @@ the last column. They are numbered R1 to R6, apart from the reviews' findings.
      - None. Logic power is reported apart from the macro's power row, as the specification
        asks.
      - logic_power (reported)
+   * - R7
+     - make sine sampled the model about 2.1 ns before the transistors (the d_cosim bridges)
+       on the same tone, so the model read other input levels, up to 3 LSB apart near
+       Nyquist. With the model's tone shifted by that difference every code of the two
+       records lies within 1 LSB of the other, but the model's codes sit on average 0.53 LSB
+       above the transistors' at tt and 0.66 LSB at ff (0.16 LSB below at ss), and on 32
+       samples such an offset moves which samples round up. SNDR model less transistors is
+       then +1.33, -0.40 and +1.83 dB at tt, ss and ff against the 0.5 dB asked (make sine on
+       commit afdacef). The records behind finding 41 carried the same shift; how much of
+       their gap it made was not separated by a run.
+     - low
+     - The bench shifts the model's tone by the measured difference of the instants. The
+       half-LSB offset is not separated by a run and is not in the model; at the six DC inputs
+       the agreement bench reads it as 0 LSB at tt and 0 or 1 LSB at ff (finding 28).
+     - unit tests of the shift and its sign; make sine's records, pending as sine_agreement

@@ -204,6 +204,14 @@ Model
   also came from pairs of opposite slope, which carry a term even in the slope (0.93 mV at
   mid-scale at ss). The model now takes the pedestal from DC samples, the lag at each level
   from an ac deck (model/lag.sp), and the offset and the even term from the sine's pairs.
+- **make sine gave the model the input of another instant than the transistors'.** The d_cosim
+  bridges open the macro's top-plate switch about 2.1 ns after the model's clock edge, and the
+  bench drove both with the same tone, so near Nyquist the model read inputs up to about 3 mV
+  (3 LSB) away from the transistors' and the two records rounded differently: their codes
+  differed by up to 3 LSB at tt and ss and 4 LSB at ff (make sine on commit f3cba2a). The bench
+  now runs the model a second time with its tone started earlier by the mean difference of the
+  instants, which leaves the model's instants where they were, and every code of the two
+  records then lies within 1 LSB of the other (make sine on commit afdacef).
 
 Logic and flow
 --------------

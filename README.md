@@ -27,7 +27,7 @@ pd, sampler, offset, cdac, model and agreement) simulates its extracted netlist 
 blocks' schematics. The comparator and startup benches have no array. The whole-macro run is
 ngspice with every analog block as transistors and the control logic as its RTL under d_cosim. The rows
 that the comparator's new pair, the wider TGs and the model's lag deck changed give the figures
-of the run of .ci/run on commit 54772e4 at tt.
+of the run of .ci/run on commit 54772e4 at tt, which the run on commit afdacef gave again.
 
 | figure | tt | limit | run |
 |---|---|---|---|
@@ -56,7 +56,7 @@ of the run of .ci/run on commit 54772e4 at tt.
 | worst-code DNL, 99.7th percentile of 1000 mismatch draws, the signed-off stream | 0.284 LSB | below 0.5 LSB | model, extracted array |
 | the same over ten further streams, the typical figure | 0.302 to 0.356 LSB, mean 0.328 | | model, extracted array, make dnl-streams |
 | lowest SNDR of 20 draws, full-scale tone at 489.3 kHz | 60.4 dB (57.7 dB at ss) | at least 56 dB (59 dB stretch) | model, extracted array |
-| largest code difference, model against transistors, six DC inputs | 0 LSB (also at ss and ff) | at most 1 LSB | agreement, extracted array |
+| largest code difference, model against transistors, six DC inputs | 0 LSB (0 at ss, 1 at ff) | at most 1 LSB | agreement, extracted array |
 | failed checks of the logic's self-checking bench | 0 | 0 | logic, RTL around the model |
 | unknown outputs after reset, Icarus | 0 | 0 | logic, RTL |
 | output bits not 0 while pd is high or bias_ready is low | 0 | 0 (project row) | logic, RTL |

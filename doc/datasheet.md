@@ -57,7 +57,9 @@ and cold, fast and hot at 1.08 V, passives against transistors), outside the sig
 ## Electrical characteristics
 
 Every figure below comes from one sign-off run on a clean clone, the run of .ci/run on commit
-54772e4, unless its row names another run. Against the CI run of commit f6630c1 it adds the
+afdacef, unless its row names another run. That run gives every figure of the run of commit
+54772e4 again but the comparator's decision time, which the comparator deck's 1 ns maximum
+step moves by up to 0.05 ns. Against the CI run of commit f6630c1 it adds the
 comparator's 32 um pair with 25 fF of estimated wiring on each integrating node, bottom-plate
 TGs 1.5 times wider and the model's lag read at every input level. The source column says whether a figure comes
 from the model, the schematic or the extracted layout. The array is drawn, so every
@@ -85,7 +87,7 @@ extracted array and the block schematics.
 | trim code found at wake-up, without mismatch | 42 (tt) | 42 | 43 (ss, ff) | | macro, extracted array |
 | trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.67 mV (ss) | 0.99 to 1.03 mV | 1.24 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
 | comparator noise, an estimate from .noise | 73 uV rms (ss) | 101 uV rms | 124 uV rms (ff) | at most 200 uV rms | comparator, schematic |
-| comparator decision time, 0.25 mV beyond the threshold | 3.7 ns (ff) | 5.3 ns | 10.1 ns (ss) | at most 25 ns | comparator, schematic |
+| comparator decision time, 0.25 mV beyond the threshold | 3.7 ns (ff) | 5.3 ns | 10.0 ns (ss) | at most 25 ns | comparator, schematic |
 | power from vdd and vref at 1 MS/s, logic excluded, logic_supply included | 25.6 uW (ss) | 34.1 uW | 72.7 uW (ff) | at most 100 uW at tt | macro, extracted array |
 | logic power at 16 MHz, converting | | 73.6 uW | | reported | flow, routed logic, typical Liberty |
 | power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 1.47 uA: analog blocks 1.38 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
@@ -113,6 +115,28 @@ The signed-off DNL figure comes from the model bench's one stream of 1000 draws.
 streams with seeds fixed in advance (`make dnl-streams`) give 0.302 to 0.356 LSB at tt, mean
 0.328 LSB, close to the 0.35 LSB of the sizing equation at mid-code, so 0.33 LSB is the typical
 figure and 0.284 LSB the signed-off one.
+
+## Model against the transistors on a sine
+
+`make sine CORNER=... PHASE=0` converts a full-scale 468.75 kHz sine (bin 15 of 32 at 1 MS/s)
+on the whole macro (extracted array, no mismatch, the logic as RTL under d_cosim), 33
+conversions after wake-up, and runs the model on its nominal array without noise on the same
+clock edges. The model's tone starts 2.11 ns earlier, the measured difference of the two
+sampling instants, so that both read the same input levels. The first conversion after wake-up
+is dropped. Figures from make sine on commit afdacef, outside CI:
+
+| corner | transistors | model | model less transistors | ideal quantiser, same instants | codes that differ, mean difference |
+|---|---|---|---|---|---|
+| tt | 61.83 dB | 63.16 dB | +1.33 dB | 62.03 dB | 17 of 32, +0.53 LSB |
+| ss | 58.26 dB | 57.86 dB | -0.40 dB | 62.31 dB | 13 of 32, -0.16 LSB |
+| ff | 60.92 dB | 62.74 dB | +1.83 dB | 65.37 dB | 21 of 32, +0.66 LSB |
+
+Every code of the model lies within 1 LSB of the transistors' code. The project asks the model to lie
+within 0.5 dB of the transistors at every corner; it does not at tt and ff, and the miss stands
+in the pending list (sine_agreement). On 32 samples the model's offset of about half an LSB
+against the transistors moves which samples round up; the ideal quantiser alone spreads from
+62.0 to 65.4 dB over the three sets of instants. At ss the model's trim code is 42 and the
+transistors' 43.
 
 ## Logic supply
 

@@ -78,6 +78,15 @@ sine records), so its CPU figures are indicative only:
   started the benches in the order of the first row that reads each, locked rows first, and the
   rail bench started 54 minutes in and ran alone for its last 23 minutes.
 
+The run of .ci/run on a clean clone of commit afdacef (green, the lock compared, both
+configurations SIGNOFF PASS, faults 3 of 3 in 1055 s) took 8066 s and 474.9 CPU minutes, but
+three make sine records ran beside it for its whole length, with 11 to 21 runnable processes on
+the 8 cores, so both figures are high by an amount not measured and it shows nothing against
+the budget. Its run folders give offset 406.4, agreement 154.6, model 130.5, startup 79.5,
+macro 62.5, rail 41.0 and pd 28.1 minutes of wall time. Its rail bench started 75 minutes in,
+after the flow and before the sampler, the startup samples and the comparator, as the new order
+of the rows asks, and ran alone for its last 12 minutes.
+
 A trial that did not land: ngspice sets trtol = 1 wherever XSPICE devices are present (the
 d_cosim logic and the bench flops), which the macro and offset decks hold, so the trial of
 trtol = 20 above changed nothing. The option xtrtol = 7 keeps the default trtol. On offset tt
