@@ -57,9 +57,11 @@ and cold, fast and hot at 1.08 V, passives against transistors), outside the sig
 ## Electrical characteristics
 
 Every figure below comes from one sign-off run on a clean clone, the run of .ci/run on commit
-afdacef, unless its row names another run. That run gives every figure of the run of commit
-54772e4 again but the comparator's decision time, which the comparator deck's 1 ns maximum
-step moves by up to 0.05 ns. Against the CI run of commit f6630c1 it adds the
+54772e4, unless its row names another run. The run on commit afdacef gave the same figures
+wherever they were compared (the transistors' six codes at every corner in the agreement bench,
+the model, offset, rail and comparator benches, and the wake and end-point figures of the
+stretch rows) but the comparator's decision time, which the comparator deck's 1 ns maximum
+step moves by up to 0.05 ns; the decision-time row is that run's. Against the CI run of commit f6630c1 it adds the
 comparator's 32 um pair with 25 fF of estimated wiring on each integrating node, bottom-plate
 TGs 1.5 times wider and the model's lag read at every input level. The source column says whether a figure comes
 from the model, the schematic or the extracted layout. The array is drawn, so every
@@ -87,7 +89,7 @@ extracted array and the block schematics.
 | trim code found at wake-up, without mismatch | 42 (tt) | 42 | 43 (ss, ff) | | macro, extracted array |
 | trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.67 mV (ss) | 0.99 to 1.03 mV | 1.24 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
 | comparator noise, an estimate from .noise | 73 uV rms (ss) | 101 uV rms | 124 uV rms (ff) | at most 200 uV rms | comparator, schematic |
-| comparator decision time, 0.25 mV beyond the threshold | 3.7 ns (ff) | 5.3 ns | 10.0 ns (ss) | at most 25 ns | comparator, schematic |
+| comparator decision time, 0.25 mV beyond the threshold, run of afdacef | 3.7 ns (ff) | 5.3 ns | 10.0 ns (ss) | at most 25 ns | comparator, schematic |
 | power from vdd and vref at 1 MS/s, logic excluded, logic_supply included | 25.6 uW (ss) | 34.1 uW | 72.7 uW (ff) | at most 100 uW at tt | macro, extracted array |
 | logic power at 16 MHz, converting | | 73.6 uW | | reported | flow, routed logic, typical Liberty |
 | power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 1.47 uA: analog blocks 1.38 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
