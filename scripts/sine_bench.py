@@ -186,33 +186,26 @@ def model_bias_ready_ns(bias_ready_ns):
     return edge - CLOCK_NS / 4.0
 
 
-def instant_differences(transistor_ns, model_ns):
-    """The model's sampling instant less the transistors' at each conversion."""
-    if len(transistor_ns) != len(model_ns) or not transistor_ns:
+def model_less_transistor(transistor_values, model_values):
+    """The model's value less the transistors' at each conversion (sampling instants or codes)."""
+    if len(transistor_values) != len(model_values) or not transistor_values:
         raise BenchError("the two records hold different numbers of conversions")
-    return [model - transistor for transistor, model in zip(transistor_ns, model_ns)]
+    return [model - transistor for transistor, model in zip(transistor_values, model_values)]
 
 
 def largest_instant_difference(transistor_ns, model_ns):
     """The difference of largest magnitude, sign kept."""
-    return adc_metrics.largest_magnitude(instant_differences(transistor_ns, model_ns))
+    return adc_metrics.largest_magnitude(model_less_transistor(transistor_ns, model_ns))
 
 
 def input_shift_ns(transistor_ns, model_ns):
     """The mean of the model's instants less the transistors'. The d_cosim bridges put the
     macro's top-plate opening about 2.1 ns after the model's clock edge, and a tone started that
     much earlier for the model gives it the transistors' input levels."""
-    differences = instant_differences(transistor_ns, model_ns)
+    differences = model_less_transistor(transistor_ns, model_ns)
     if max(differences) - min(differences) > SPACING_LIMIT_NS:
         raise BenchError(f"the instants differ by {min(differences):.3f} to {max(differences):.3f} ns, not by one shift")
     return sum(differences) / len(differences)
-
-
-def code_differences(transistor_codes, model_codes):
-    """The model's code less the transistors' at each judged conversion."""
-    if len(transistor_codes) != len(model_codes) or not transistor_codes:
-        raise BenchError("the two records hold different numbers of codes")
-    return [model - transistor for transistor, model in zip(transistor_codes, model_codes)]
 
 
 # FIGURES
@@ -339,7 +332,7 @@ def main():
         instant_ns = largest_instant_difference(transistor["instants_ns"], model["instants_ns"])
         figures = comparison(transistor["codes"][1:], model["codes"][1:], ideal[1:])
         lags_ns = [record_lag_ns(record["codes"][1:], levels[1:]) for record in (transistor, model)]
-        code_diffs = code_differences(transistor["codes"][1:], model["codes"][1:])
+        code_diffs = model_less_transistor(transistor["codes"][1:], model["codes"][1:])
     except (BenchError, model_bench.BenchError, ValueError, OSError, KeyError) as error:
         print(f"sine_bench: {error}", file=sys.stderr)
         return 1

@@ -211,10 +211,10 @@ class Instants(unittest.TestCase):
             sine_bench.input_shift_ns([], [])
 
     def test_code_differences_keep_their_sign(self):
-        self.assertEqual(sine_bench.code_differences([510, 20, 700], [511, 20, 699]), [1, 0, -1])
-        self.assertEqual(sine_bench.code_differences([511, 20, 699], [510, 20, 700]), [-1, 0, 1])
+        self.assertEqual(sine_bench.model_less_transistor([510, 20, 700], [511, 20, 699]), [1, 0, -1])
+        self.assertEqual(sine_bench.model_less_transistor([511, 20, 699], [510, 20, 700]), [-1, 0, 1])
         with self.assertRaises(sine_bench.BenchError):
-            sine_bench.code_differences([510, 20], [510])
+            sine_bench.model_less_transistor([510, 20], [510])
 
     def test_model_takes_bias_ready_on_the_same_edge(self):
         # edges at 31.25 + 62.5 k; 1000 ns is taken at 1031.25 ns
