@@ -90,3 +90,8 @@ rail-corners: rtl logic-netlist
 PHASE ?= 0
 sine: rtl layout
 	signoff sim $(CONFIG) sine --corner $(CORNER) --at phase=$(PHASE) --out build/sine/$(CORNER)_phase$(PHASE)
+
+# the whole macro on a 10 us supply ramp with pd held low, at tt and ss, outside CI
+.PHONY: ramp
+ramp: rtl layout
+	signoff sim $(CONFIG) ramp --corner tt,ss --out build/ramp

@@ -61,8 +61,11 @@ First review
    * - 7
      - With vdd ramping and pd low nothing reset the logic, which could convert with trim 000000.
      - high
-     - The logic is held in reset while pd is high or the bias cell's ready is low.
-     - startup bench ramps vdd with pd low; logic_reset (Icarus reset test)
+     - The logic is held in reset while pd is high or the bias cell's ready is low, and ready
+       waits for a supply-level detector. On slow ramps the bias is then up to 36% short, so the
+       host holds pd high until vdd is in range.
+     - startup bench ramps vdd over 1 us and 100 us with pd low (startup_accuracy pending on the
+       100 us ramp); make ramp; logic_reset (Icarus reset test)
    * - 8
      - A 98% input leaves the top plate near 0 V at the MSB decision, and a switch sized for ss
        leaks about 0.2 uA at ff, 95 C, about 1.2 LSB at that code.

@@ -172,6 +172,22 @@ Comparator and bias
   ramp at ss (99% current error when ready rose). On the ramp vbp rides up with vdd on its
   decoupling cap while the core is already running. The sense PMOS now mirrors vbp, so the kick
   holds and the timer waits until vbp itself conducts (0.009% at ss).
+- **On a slow supply ramp with pd low, ready rose at a few hundred mV and the trim was kept at
+  code 0.** The bias cell's ready waited only for its core current and its RC timer, and on a
+  ramp slower than the timer both finish long before vdd is in range: on a 100 us ramp ready
+  rose at 0.41 V at tt, 0.55 V at ss and 0.24 V at ff, with the output current 92% to 99.6%
+  short of its final value. The whole macro then searched the trim where the comparator cannot
+  decide and kept code 0, about -33 mV, until the next pd pulse. The startup bench ramped over
+  1 us, shorter than the timer, and the other benches woke at full supply, so none showed it.
+  A supply-level detector, a PMOS and an NMOS diode in series with rppd against an eighth of
+  the core current, now holds the ready timer empty until vdd reaches 0.85 to 0.98 V over the
+  corners. The bias current is still 15% to 36% short when ready rises on a 100 us ramp,
+  because the output current follows vdd. Three attempts at the 5% row are listed in the
+  pending list, and the datasheet asks the host to hold pd high until vdd is in range. The
+  first detector had about 55 mV of hysteresis from a PMOS that added current once the level
+  was good, and ss mismatch sample 2 of the startup bench stopped with 'timestep too small' at
+  its pd node 159 ns after release. Without the feedback the same sample ran through, so the
+  detector has none.
 - **An edit of the bias cell dropped its power-down clamps**, and the pd bench read 21 uA at ff
   with the core running. The clamps are back, with one more on the core's gate (1.10 uA).
 

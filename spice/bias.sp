@@ -41,11 +41,33 @@ xst_n1 kick sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.1
 xst_n2 kick pdi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ NOR of sense and pd
 xmn_kick vbc kick vss vss sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ pulls the core's gate down until current flows
 
+* SUPPLY LEVEL
+* A PMOS and an NMOS diode in series with rppd carry an eighth of the core current only once vdd
+* is about 0.91 V (0.83 to 1.0 V over the corners and crossings). The two thresholds follow what
+* the comparator and the logic need, and the resistor's drop, PTAT with the core current, offsets
+* their fall with temperature. The stack is switched off and the sink is the core's, so the
+* detector draws nothing in power-down. It has no hysteresis: a regenerative feedback stalled
+* the time step at the pd edge of an ss mismatch sample.
+xlv_p lv_p lv_p vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ short enough for weak inversion, so the spread over process stays near 0.16 V
+xlv_r lv_p lv_n vss rppd w=0.5u l=20u b=60 $ about 630 kohm, sets the trip with the sink
+xlv_n lv_n lv_n lv_s vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ matches the PMOS diode
+xlv_sw lv_s pdb vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long, opens the stack in power-down
+xlv_m lv_sense lv_p vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ copies the stack current
+xlv_sink lv_sense n1 vss vss sg13_lv_nmos w=0.5u l=4u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ an eighth of the core unit, as the sense sink
+xlv_pd lv_sense pdi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds the flag low in power-down
+xlv_i1p lv_low lv_sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum inverter
+xlv_i1n lv_low lv_sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum inverter
+xlv_i2p supply_ok lv_low vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum inverter
+xlv_i2n supply_ok lv_low vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum inverter
+
 * READY TIMER
-* An RC timer on rppd and MIM starts once sense is high. It waits for the core to settle and
-* spreads less over the corners than a timer charged by the bias current.
-xsb_p senseb sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum inverter
-xsb_n senseb sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum inverter
+* An RC timer on rppd and MIM starts once sense and the supply level are both good, and is
+* emptied as soon as either drops. It waits for the core to settle and spreads less over the
+* corners than a timer charged by the bias current.
+xsb_p1 senseb sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NAND of sense and supply level
+xsb_p2 senseb supply_ok vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ NAND of sense and supply level
+xsb_n1 senseb sense sb_a vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ NAND of sense and supply level
+xsb_n2 sb_a supply_ok vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ NAND of sense and supply level
 xmp_timer timer_r senseb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ switch, small against the resistor
 xrtimer timer_r timer vss rppd w=0.5u l=20u b=57 $ about 600 kohm
 xmn_timer_rst timer senseb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ clears the timer cap

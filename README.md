@@ -3,9 +3,10 @@
 HurryWake is a 10-bit, 1 MS/s charge-redistribution SAR ADC hard macro on IHP SG13G2 at 1.2 V,
 for the diagnostics channel of an optical transceiver. The host keeps it powered down between
 polls. On release it starts its bias, trims its comparator offset with the same state machine
-that runs the conversions, and delivers the first valid code within 5 us. The array is a
-single-ended, binary-weighted set of 1024 cap_cmim units, each 2.74 um square, sized from Pelgrom
-matching so that 3 sigma of the mid-code DNL is 0.35 LSB with kc = 1 %um.
+that runs the conversions, and delivers the first valid code within 5 us. The host holds pd
+high until vdd is within its range. The array is a single-ended, binary-weighted set of 1024
+cap_cmim units, each 2.74 um square, sized from Pelgrom matching so that 3 sigma of the mid-code
+DNL is 0.35 LSB with kc = 1 %um.
 
 ```
  vin ──[ sampler: 11 TGs ]──── b9..b0, bt ──[ cdac: 1024 cap_cmim, switches on vref ]── top ─────────────┐
@@ -42,9 +43,10 @@ of the run of .ci/run on commit 54772e4 at tt, which the run on commit afdacef g
 | trim steps 31 to 32, 32 to 33, 0 to 1 | 1.03, 0.99, 1.03 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
 | comparator decision time at 0.25 mV | 5.3 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 101 uV rms | 200 uV (project row) | comparator, schematic |
-| bias ready after pd release, after a vdd ramp | 0.80 us, 0.76 us | at most 1.5 us | startup, schematic |
-| bias ready, 10 mismatch samples, tt, ss, ff | 0.48 to 0.81, 1.00 to 1.19, 0.26 to 0.67 us | at most 1.5 us (project row) | startup, schematic, CI runs of commits b78a18f and 0e89eb4 |
-| bias current error when ready rises | 0.002 %, 0.002 % | at most 5 % | startup, schematic |
+| bias ready after pd release, after the end of a 1 us vdd ramp with pd low | 0.83 us, 0.80 us | at most 1.5 us | startup, schematic |
+| bias ready, 10 mismatch samples, tt, ss, ff | 0.52 to 0.84, 1.03 to 1.25, 0.30 to 0.69 us | at most 1.5 us (project row) | startup, schematic, signoff sim at each corner |
+| bias current error when ready rises, after pd release and after the 1 us ramp | 0.0017 %, 0.0017 % | at most 5 % | startup, schematic |
+| vdd when ready rises on a 100 us vdd ramp with pd low, and the bias current error then | 0.911 V, 29.8 % | at most 5 %, not met (signoff/pending) | startup, schematic |
 | power-down current, with the logic's cells on the clamped rail, ff, 1.32 V, 95 C | 1.47 uA: analog blocks 1.38, header 0.060, rest of logic_supply 0.026, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
@@ -88,6 +90,8 @@ findings with the runs that cover them.
 - `make layout`, `make weights` and `make kit-rules` draw the array, print its extracted weights
   and measure the two kit rules.
 - `make crossings` runs each block's shortest bench at the four crossings, outside CI.
+- `make ramp` runs the whole macro on a 10 us supply ramp with pd held low at tt and ss and
+  prints its trim code and six codes once the supply is up, outside CI.
 - `make sine CORNER=ss PHASE=0.25` converts a full-scale 468.75 kHz sine on the whole macro
   and prints its SNDR beside the model's on the same sampling instants, outside CI.
 - `make flow` runs the logic through the OpenROAD flow into build/flow, `make logic` runs the

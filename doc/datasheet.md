@@ -33,7 +33,7 @@ the bits, and one state machine runs both the conversion and the wake-up trim se
 | vcm | in | 0.5 V, top-plate and comparator reference |
 | vin | in | 0 to 1.0 V |
 | clk | in | 16 MHz, may run during power-down |
-| pd | in | power-down, active high, asynchronous |
+| pd | in | power-down, active high, asynchronous; held high until vdd is within its range |
 | data[9:0] | out | last code, loaded in cycle 14 of each conversion |
 | valid | out | high for one clock cycle with each new code |
 | ready | out | trim done, conversions running |
@@ -94,8 +94,12 @@ extracted array and the block schematics.
 | logic power at 16 MHz, converting | | 73.6 uW | | reported | flow, routed logic, typical Liberty |
 | power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 1.47 uA: analog blocks 1.38 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
 | power-down release to the first valid code | 2.12 us (ff) | 2.25 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
-| bias ready after pd release and after a vdd ramp | 0.27 us (ff) | 0.80 us, 0.76 us | 1.17 us (ss) | at most 1.5 us | startup, schematic |
-| bias ready, 10 mismatch samples a corner | 0.26 us (ff) | 0.48 to 0.81 us | 1.19 us (ss) | at most 1.5 us | startup, schematic |
+| bias ready after pd release, and after the end of a 1 us vdd ramp with pd low, signoff sim | 0.31 us (ff) | 0.83 us, 0.80 us | 1.22 us (ss) | at most 1.5 us | startup, schematic |
+| bias current error when ready rises, after pd release and after the 1 us ramp, signoff sim | 0.0001% (ff) | 0.0017%, 0.0017% | 0.0073% (ff) | at most 5% | startup, schematic |
+| vdd when ready rises on a 100 us vdd ramp with pd low, signoff sim | 0.847 V (ff) | 0.911 V | 0.984 V (ss) | | startup, schematic |
+| the same, 10 mismatch samples a corner, signoff sim | 0.800 V (ff) | 0.870 to 0.983 V | 1.048 V (ss) | | startup, schematic |
+| bias current error when ready rises on that 100 us ramp, signoff sim | 14.7% (ss) | 29.8% | 35.9% (ff) | at most 5%, not met | startup, schematic |
+| bias ready, 10 mismatch samples a corner, signoff sim | 0.30 us (ff) | 0.52 to 0.84 us | 1.25 us (ss) | at most 1.5 us | startup, schematic |
 | spread of the track time constant over vin, from steps | 0.19 ns (ss) | 0.22 ns | 0.27 ns (ff) | 0.5 ns budget | sampler, extracted array |
 | small-signal lag of the tracking sampler over the input range | 8.8 ns (ff) | 10.2 to 10.6 ns | 15.1 ns (ss) | | model bench's lag deck, extracted array |
 | top-plate switch time constant with the array on the top plate | 1.0 ns (ff) | 1.9 ns | 4.7 ns (ss) | at most 5 ns | sampler, extracted array |
@@ -189,7 +193,7 @@ so the top plate rests at vcm.
 
 | step | time |
 |---|---|
-| pd falls to the bias cell's ready | 0.26 to 1.19 us over the corners and 10 mismatch samples each (startup bench) |
+| pd falls to the bias cell's ready | 0.30 to 1.25 us over the corners and 10 mismatch samples each (startup bench, signoff sim) |
 | synchroniser, then the trim search of 8 cycles | 10 cycles, 0.63 us (the logic's cycle count) |
 | first conversion to valid | 15 cycles, 0.94 us (the logic's cycle count) |
 | pd release to the first valid code | 2.12 us (ff), 2.25 us (tt), 2.50 us (ss) (macro bench) |
@@ -197,6 +201,15 @@ so the top plate rests at vcm.
 The trim search opens the top-plate switch over the grounded bottom plates, as the sampling
 instant does, and runs six binary steps from code 32 with a half-step capacitor switched in, so
 the switch's charge injection is trimmed out together with the comparator's offset.
+
+The bias cell's ready also waits for the supply. A PMOS and an NMOS diode in series with a
+resistor hold its timer empty until vdd reaches 0.91 V at tt (0.85 V at ff, 0.98 V at ss, on a
+100 us ramp), and a drop below that level clears ready and resets the logic. On a slow supply
+ramp with pd low the trim search therefore runs only once the comparator can decide, but the
+bias current is still 15% to 36% below its value at the full supply when ready rises, and the
+trim code found there is kept until the next pd pulse. The host must hold pd high until vdd is
+within its range, and release it only then. The figures of this datasheet hold for that
+sequence and for a supply ramp of 1 us or less.
 
 ## Area
 

@@ -87,6 +87,12 @@ macro 62.5, rail 41.0 and pd 28.1 minutes of wall time. Its rail bench started 7
 after the flow and before the sampler, the startup samples and the comparator, as the new order
 of the rows asks, and ran alone for its last 12 minutes.
 
+The startup bench now runs its deck a second time with the supply ramped over 100 us and the
+clocks stopped, at a 500 ns maximum step. Its nominal run at tt took 77 CPU seconds in place of
+61 (ngspice alone on the same deck, outside signoff, with other simulations on the machine), so
+its 33 runs add about 9 CPU minutes to a whole run. A 100 ns maximum step gave the same figures
+at about 40 CPU seconds more a run, and a clock kept running would cost many times more.
+
 A trial that did not land: ngspice sets trtol = 1 wherever XSPICE devices are present (the
 d_cosim logic and the bench flops), which the macro and offset decks hold, so the trial of
 trtol = 20 above changed nothing. The option xtrtol = 7 keeps the default trtol. On offset tt
