@@ -47,6 +47,7 @@ of the run of .ci/run on commit 54772e4 at tt, which the run on commit afdacef g
 | bias ready, 10 mismatch samples, tt, ss, ff | 0.52 to 0.84, 1.03 to 1.25, 0.30 to 0.69 us | at most 1.5 us (project row) | startup, schematic, signoff sim at each corner |
 | bias current error when ready rises, after pd release and after the 1 us ramp | 0.0017 %, 0.0017 % | at most 5 % | startup, schematic |
 | vdd when ready rises on a 100 us vdd ramp with pd low, and the bias current error then | 0.911 V, 29.8 % | at most 5 %, not met (signoff/pending) | startup, schematic |
+| trim code and codes after a 10 us vdd ramp with pd low, tt and ss | 42 and 43, the six codes as ideal | | make ramp, extracted array |
 | power-down current, with the logic's cells on the clamped rail, ff, 1.32 V, 95 C | 1.47 uA: analog blocks 1.38, header 0.060, rest of logic_supply 0.026, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |

@@ -211,6 +211,17 @@ trim code found there is kept until the next pd pulse. The host must hold pd hig
 within its range, and release it only then. The figures of this datasheet hold for that
 sequence and for a supply ramp of 1 us or less.
 
+`make ramp` runs the whole macro (extracted array, other blocks on their schematics, the logic
+as RTL under d_cosim) on a 10 us supply ramp from 0 V with pd held low, and converts the six
+inputs of the macro bench once the supply is up. Figures from make ramp outside CI:
+
+| corner | bias ready at vdd | ready at vdd | trim code | six codes |
+|---|---|---|---|---|
+| tt | 0.993 V | 1.067 V | 42 | 1002, 21, 769, 254, 513, 510 |
+| ss | 1.08 V, after the ramp | 1.08 V | 43 | 1002, 21, 769, 254, 513, 510 |
+
+Both trim codes equal those found on a wake at the full supply.
+
 ## Area
 
 | part | area | source |

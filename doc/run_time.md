@@ -92,6 +92,8 @@ clocks stopped, at a 500 ns maximum step. Its nominal run at tt took 77 CPU seco
 61 (ngspice alone on the same deck, outside signoff, with other simulations on the machine), so
 its 33 runs add about 9 CPU minutes to a whole run. A 100 ns maximum step gave the same figures
 at about 40 CPU seconds more a run, and a clock kept running would cost many times more.
+`make ramp`, outside CI, took about 22 CPU minutes a corner for its 20 us of whole macro
+(signoff sim at tt and ss side by side, with other simulations on the machine).
 
 A trial that did not land: ngspice sets trtol = 1 wherever XSPICE devices are present (the
 d_cosim logic and the bench flops), which the macro and offset decks hold, so the trial of
