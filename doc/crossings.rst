@@ -56,22 +56,34 @@ start-up bench now runs at reltol = 1e-5.
      - ff_wcs
      - Limit
    * - bias ready after pd release (us)
-     - 1.03
-     - 0.66
-     - 0.87
-     - 0.96
+     - 1.08
+     - 0.69
+     - 0.75
+     - 0.98
      - 1.5
-   * - bias ready after a supply ramp (us)
-     - 0.78
-     - 0.30
-     - 0.70
-     - 0.57
+   * - bias ready after a 1 us supply ramp (us)
+     - 0.84
+     - 0.38
+     - 0.92
+     - 0.60
      - 1.5
-   * - bias current error at ready (%)
-     - 0.002
-     - 0.020
-     - 0.012
-     - 0.002
+   * - bias current error at ready, pd release and 1 us ramp (%)
+     - 0.0009
+     - 0.005
+     - 0.006
+     - 0.001
+     - 5
+   * - vdd when ready rises on a 100 us ramp with pd low (V)
+     - 0.968
+     - 0.845
+     - 1.009
+     - 0.803
+     -
+   * - bias current error at ready on that ramp (%, unmet)
+     - 12.7
+     - 22.0
+     - 10.6
+     - 40.1
      - 5
    * - top-plate switch time constant (ns)
      - 2.78
@@ -133,6 +145,11 @@ start-up bench now runs at reltol = 1e-5.
      - 0.017
      - 0.016
      - 0.25
+
+The start-up rows come from the startup bench rerun alone at the four crossings (``run_one``
+of scripts/crossings.py) after the bias cell gained its supply-level detector; the other rows
+were not rerun. On the 100 us ramp the current error misses its 5% at every crossing, as at
+the corners (see the pending list).
 
 The trim step at ss_bcs (0.65 mV) has the same small margin to its lower limit as at the ss
 corner. The pedestal is largest at the fast crossings, where the trim range (code 0 at -37 mV at
