@@ -84,16 +84,16 @@ extracted array and the block schematics.
 | codes for the centres of 1002, 21, 769, 254, 513 and 510 | 1001, 21, 768, 253, 512, 509 (ff) | as ideal | as ideal | within 32 LSB | macro, extracted array |
 | offset and gain error of the end-point line through the six codes | 0 LSB, 0 %FS | 0 LSB, 0 %FS | 0 LSB, 0 %FS | reported | macro, extracted array |
 | largest code difference, model against transistors, at the six inputs | 0 LSB | 0 LSB | 1 LSB (ff) | at most 1 LSB | agreement, extracted array |
-| comparator offset after the trim search, 10 mismatch samples a corner | -0.26 mV (tt) | -0.26 to +0.51 mV | +0.82 mV (ff) | within 2 mV | offset, extracted array |
-| comparator offset at trim code 32, 10 mismatch samples a corner | -15.8 mV (ff) | -12.1 to -8.9 mV | -6.2 mV (ss) | reported | offset, extracted array |
+| comparator offset after the trim search, 10 mismatch samples a corner, CI run of commit 15ee1a8 | -0.36 mV (tt) | -0.36 to +0.60 mV | +0.82 mV (ff) | within 2 mV | offset, extracted array |
+| comparator offset at trim code 32, 10 mismatch samples a corner, CI run of commit 15ee1a8 | -16.7 mV (ff) | -12.7 to -8.6 mV | -5.8 mV (ss) | reported | offset, extracted array |
 | trim code found at wake-up, without mismatch | 42 (tt) | 42 | 43 (ss, ff) | | macro, extracted array |
 | trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.67 mV (ss) | 0.99 to 1.03 mV | 1.24 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
 | comparator noise, an estimate from .noise | 73 uV rms (ss) | 101 uV rms | 124 uV rms (ff) | at most 200 uV rms | comparator, schematic |
 | comparator decision time, 0.25 mV beyond the threshold, run of afdacef | 3.7 ns (ff) | 5.3 ns | 10.0 ns (ss) | at most 25 ns | comparator, schematic |
-| power from vdd and vref at 1 MS/s, logic excluded, logic_supply included | 25.6 uW (ss) | 34.1 uW | 72.7 uW (ff) | at most 100 uW at tt | macro, extracted array |
+| power from vdd and vref at 1 MS/s, logic excluded, logic_supply included, CI run of commit 15ee1a8 | 26.2 uW (ss) | 35.3 uW | 74.8 uW (ff) | at most 100 uW at tt | macro, extracted array |
 | logic power at 16 MHz, converting | | 73.6 uW | | reported | flow, routed logic, typical Liberty |
-| power-down current of vdd and vref, ff, 1.32 V, 95 C | | | 1.47 uA: analog blocks 1.38 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
-| power-down release to the first valid code | 2.12 us (ff) | 2.25 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
+| power-down current of vdd and vref, ff, 1.32 V, 95 C, CI run of commit 15ee1a8 | | | 1.49 uA: analog blocks 1.40 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
+| power-down release to the first valid code, CI run of commit 15ee1a8 | 2.12 us (ff) | 2.31 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
 | bias ready after pd release, and after the end of a 1 us vdd ramp with pd low, signoff sim | 0.31 us (ff) | 0.83 us, 0.80 us | 1.22 us (ss) | at most 1.5 us | startup, schematic |
 | bias current error when ready rises, after pd release and after the 1 us ramp, signoff sim | 0.0001% (ff) | 0.0017%, 0.0017% | 0.0073% (ff) | at most 5% | startup, schematic |
 | vdd when ready rises on a 100 us vdd ramp with pd low, signoff sim | 0.847 V (ff) | 0.911 V | 0.984 V (ss) | | startup, schematic |
@@ -196,7 +196,7 @@ so the top plate rests at vcm.
 | pd falls to the bias cell's ready | 0.30 to 1.25 us over the corners and 10 mismatch samples each (startup bench, signoff sim) |
 | synchroniser, then the trim search of 8 cycles | 10 cycles, 0.63 us (the logic's cycle count) |
 | first conversion to valid | 15 cycles, 0.94 us (the logic's cycle count) |
-| pd release to the first valid code | 2.12 us (ff), 2.25 us (tt), 2.50 us (ss) (macro bench) |
+| pd release to the first valid code | 2.12 us (ff), 2.31 us (tt), 2.50 us (ss) (macro bench, CI run of commit 15ee1a8) |
 
 The trim search opens the top-plate switch over the grounded bottom plates, as the sampling
 instant does, and runs six binary steps from code 32 with a half-step capacitor switched in, so

@@ -92,6 +92,10 @@ clocks stopped, at a 500 ns maximum step. Its nominal run at tt took 77 CPU seco
 61 (ngspice alone on the same deck, outside signoff, with other simulations on the machine), so
 its 33 runs add about 9 CPU minutes to a whole run. A 100 ns maximum step gave the same figures
 at about 40 CPU seconds more a run, and a clock kept running would cost many times more.
+The run of .ci/run on a clean clone of commit 15ee1a8 (green, both configurations' verdicts as
+the pending list allows) took 4915 s and 511.8 CPU minutes, but two to four simulations of
+make ramp and of the startup bench at the crossings ran beside it for about its first 20
+minutes, so it shows nothing against the budget. Its startup bench took 54.5 run-folder minutes for 33 runs.
 `make ramp`, outside CI, took about 22 CPU minutes a corner for its 20 us of whole macro
 (signoff sim at tt and ss side by side, with other simulations on the machine).
 
