@@ -43,7 +43,7 @@ xmn_kick vbc kick vss vss sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u 
 
 * SUPPLY LEVEL
 * A PMOS and an NMOS diode in series with rppd carry an eighth of the core current only once vdd
-* is about 0.91 V (0.83 to 1.0 V over the corners and crossings). The two thresholds follow what
+* is about 0.91 V (0.80 to 1.01 V over the corners and crossings). The two thresholds follow what
 * the comparator and the logic need, and the resistor's drop, PTAT with the core current, offsets
 * their fall with temperature. The stack is switched off and the sink is the core's, so the
 * detector draws nothing in power-down. It has no hysteresis: a regenerative feedback stalled
