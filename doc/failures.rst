@@ -174,24 +174,23 @@ Comparator and bias
   holds and the timer waits until vbp itself conducts (0.009% at ss).
 - **On a slow supply ramp with pd low, ready rose at a few hundred mV and the trim was kept at
   code 0.** The bias cell's ready waited only for its core current and its RC timer, and on a
-  ramp slower than the timer both finish long before vdd is in range: on a 100 us ramp ready
-  rose at 0.41 V at tt, 0.55 V at ss and 0.24 V at ff, with the output current 92% to 99.6%
-  short of its final value. The whole macro then searched the trim where the comparator cannot
-  decide and kept code 0, about -33 mV, until the next pd pulse. The startup bench ramped over
-  1 us, shorter than the timer, and the other benches woke at full supply, so none showed it.
-  ``make ramp`` (the whole macro on a 10 us ramp with pd low) showed it with the cell as it
-  was: ready at 0.71 V at tt and 0.89 V at ss, trim code 0 at both, and codes 955, 0, 723, 208,
-  467, 464 at tt for inputs at the centres of 1002, 21, 769, 254, 513 and 510 (18.8 LSB from
-  the end-point line). A supply-level detector, a PMOS and an NMOS diode in series with rppd
-  against an eighth of the core current, now holds the ready timer empty until vdd reaches 0.85 to 0.98 V over the
-  corners, and make ramp gives trim codes 42 at tt and 43 at ss with all six codes as ideal.
-  The bias current is still 15% to 36% short when ready rises on a 100 us ramp,
-  because the output current follows vdd. Three attempts at the 5% row are listed in the
-  pending list, and the datasheet asks the host to hold pd high until vdd is in range. The
-  first detector had about 55 mV of hysteresis from a PMOS that added current once the level
-  was good, and ss mismatch sample 2 of the startup bench stopped with 'timestep too small' at
-  its pd node 159 ns after release. Without the feedback the same sample ran through, so the
-  detector has none.
+  ramp slower than the timer both finish long before vdd is in range. A copy of the startup
+  deck with a 100 us ramp, outside signoff, put ready at 0.41 V at tt, 0.55 V at ss and 0.24 V
+  at ff, with the output current 92% to 99.6% short of its final value. ``make ramp`` (the
+  whole macro on a 10 us ramp with pd low) gave ready at 0.71 V at tt and 0.89 V at ss, trim
+  code 0 at both until the next pd pulse, and codes 955, 0, 723, 208, 467, 464 at tt for inputs
+  at the centres of 1002, 21, 769, 254, 513 and 510 (18.8 LSB from the end-point line). The
+  startup bench ramped over 1 us, shorter than the timer, and the other benches woke at full
+  supply, so none showed it. A supply-level detector, a PMOS and an NMOS diode in series with
+  rppd against an eighth of the core current, now holds the ready timer empty until vdd reaches
+  0.85 to 0.98 V over the corners, and make ramp gives trim codes 42 at tt and 43 at ss with all
+  six codes as ideal. The bias current is still 15% to 36% short when ready rises on a 100 us
+  ramp, because the output current follows vdd. Three attempts at the 5% row are listed in the
+  pending list, and the datasheet asks the host to hold pd high until vdd is in range.
+- **The first supply-level detector stalled the time step.** It had about 55 mV of hysteresis
+  from a PMOS that added current once the level was good, and ss mismatch sample 2 of the
+  startup bench stopped with 'timestep too small' at its pd node 159 ns after release. Without
+  the feedback the same sample ran through, so the detector has none.
 - **An edit of the bias cell dropped its power-down clamps**, and the pd bench read 21 uA at ff
   with the core running. The clamps are back, with one more on the core's gate (1.10 uA).
 

@@ -95,9 +95,9 @@ at about 40 CPU seconds more a run, and a clock kept running would cost many tim
 The run of .ci/run on a clean clone of commit 15ee1a8 (green, both configurations' verdicts as
 the pending list allows) took 4915 s and 511.8 CPU minutes, but two to four simulations of
 make ramp and of the startup bench at the crossings ran beside it for about its first 20
-minutes, so it shows nothing against the budget. Its startup bench took 54.5 run-folder minutes for 33 runs.
-`make ramp`, outside CI, took about 22 CPU minutes a corner for its 20 us of whole macro
-(signoff sim at tt and ss side by side, with other simulations on the machine).
+minutes, so it shows nothing against the budget. Its startup bench took 54.5 run-folder
+minutes for 33 runs. `make ramp`, outside CI, took about 22 CPU minutes a corner for its 20 us
+of whole macro (signoff sim at tt and ss side by side, with other simulations on the machine).
 
 A trial that did not land: ngspice sets trtol = 1 wherever XSPICE devices are present (the
 d_cosim logic and the bench flops), which the macro and offset decks hold, so the trial of
