@@ -91,6 +91,13 @@ PHASE ?= 0
 sine: rtl layout
 	signoff sim $(CONFIG) sine --corner $(CORNER) --at phase=$(PHASE) --out build/sine/$(CORNER)_phase$(PHASE)
 
+# the startup bench under 30 fixed-seed mismatch samples at ss and at the crossing ss_bcs, for
+# the supply-level detector's trip and the bias ready time at 1.08 V; outside CI
+.PHONY: trip-samples
+trip-samples: rtl layout
+	python3 scripts/crossings.py --config-only build/trip_samples
+	signoff sim build/trip_samples/hurrywake.toml startup --corner ss,ss_bcs --samples 30 --out build/trip_samples/runs
+
 # the whole macro on a 10 us supply ramp with pd held low, at tt and ss, outside CI
 .PHONY: ramp
 ramp: rtl layout

@@ -43,6 +43,20 @@ vprobe2 dprobe2 0 0
 .tran 2n 4u
 .control
 set num_threads=1
+
+* SUPPLY-LEVEL TRIP
+* Each cell's supply swept down from 1.32 V with its pd low and the clocks low, since the two
+* cells draw their mismatch apart; the trip is the last supply at which the detector's output
+* is still above half of it. trip_vdd is the cell that wakes from pd, ramp_trip_vdd the other.
+dc vdd1 1.32 0.6 -4m vpd1 0 0 1
+let trip_margin = v(xbias1.supply_ok) - 0.5*v(vdd1)
+meas dc trip1_v when trip_margin=0 fall=last
+echo "trip_vdd = $&trip1_v"
+dc vdd2 1.32 0.6 -4m
+let trip_margin = v(xbias2.supply_ok) - 0.5*v(vdd2)
+meas dc trip2_v when trip_margin=0 fall=last
+echo "ramp_trip_vdd = $&trip2_v"
+
 save v(vdd1) v(pd1) v(ready1) v(ready2) i(vprobe1) i(vprobe2)
 run
 let vmid = 0.5*v(vdd1)[0]

@@ -77,5 +77,15 @@ def main(out, workers=4):
     return 1 if failed else 0
 
 
+def write_configs(out):
+    """Writes the configurations with the crossings added, for signoff sim runs of other makes."""
+    os.makedirs(out, exist_ok=True)
+    for source in sorted({source for _, source, _ in BENCHES}):
+        print(crossing_config(source, out))
+    return 0
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--config-only"]:
+        sys.exit(write_configs(sys.argv[2]))
     sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/crossings"))
