@@ -52,15 +52,17 @@ def run_one(config, bench, crossing, out):
     return run.returncode, log.strip().splitlines()
 
 
-def main(out, workers=4):
+def crossing_configs(out):
+    """Writes each configuration of BENCHES with the crossings added; returns their paths by source."""
     os.makedirs(out, exist_ok=True)
-    configs = {}
-    jobs = []
-    for block, source, bench in BENCHES:
-        if source not in configs:
-            configs[source] = crossing_config(source, out)
-        for crossing in CROSSINGS:
-            jobs.append((block, bench, crossing, configs[source]))
+    sources = dict.fromkeys(source for _, source, _ in BENCHES)
+    return {source: crossing_config(source, out) for source in sources}
+
+
+def main(out, workers=4):
+    configs = crossing_configs(out)
+    jobs = [(block, bench, crossing, configs[source])
+            for block, source, bench in BENCHES for crossing in CROSSINGS]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_one, config, bench, crossing, out)
@@ -77,15 +79,8 @@ def main(out, workers=4):
     return 1 if failed else 0
 
 
-def write_configs(out):
-    """Writes the configurations with the crossings added, for signoff sim runs of other makes."""
-    os.makedirs(out, exist_ok=True)
-    for source in sorted({source for _, source, _ in BENCHES}):
-        print(crossing_config(source, out))
-    return 0
-
-
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--config-only"]:
-        sys.exit(write_configs(sys.argv[2]))
+        print("\n".join(crossing_configs(sys.argv[2]).values()))
+        sys.exit(0)
     sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/crossings"))
