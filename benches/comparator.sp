@@ -65,11 +65,12 @@ xload_n comp_b comp 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u
 rnoise_a xcomp.xa 0 {noise_load} noisy=0
 rnoise_b xcomp.xb 0 {noise_load} noisy=0
 
-* A maximum step of 1 ns in place of 0.2 ns gave the same thresholds, trim steps and noise at
-* tt, ss and ff to the searches' last bit, and decision times within 0.05 ns (10.03 against
-* 10.08 ns at ss), with about 60% of the time points at tt (signoff sim of this bench at each
-* corner against the run of .ci/run on commit 54772e4).
-.tran 20p 134.5n 0 1n
+* The maximum step is 0.5 ns. At 1 ns one search run at ss stopped with 'timestep too small'
+* while the latch regenerated on a 2 mV input, once the bias cell's detector had changed the
+* matrix. At 0.5 ns the ss deck ran through with the thresholds, trim steps and noise that the
+* old cell gave at 1 ns, for about 9% more CPU time (ngspice alone), and tt and ff gave the
+* trim steps, decision times and noise of the results table to its printed digits (signoff sim).
+.tran 20p 134.5n 0 0.5n
 .control
 set num_threads=1
 save v(comp)
@@ -163,7 +164,7 @@ let overdrive = offset_mv*1m + 0.25m
 alterparam offset = $&overdrive
 reset
 save v(clk) v(comp) i(vddc) v(xcomp.tail) v(xcomp.outb)
-tran 20p 260n 0 1n
+tran 20p 260n 0 0.5n
 meas tran clk_fall_s when v(clk)=$&vmid fall=2
 meas tran comp_rise_s when v(comp)=$&vmid rise=1 from=$&clk_fall_s
 meas tran integrated_s when v(xcomp.outb)=0.1 rise=1 from=$&clk_fall_s

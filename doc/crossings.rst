@@ -40,9 +40,7 @@ Results
 
 Every row that the four benches hold was met at every crossing but one: the bias current
 error on the startup bench's 100 us supply ramp with pd low misses its 5% there, as at the
-corners (startup_accuracy, in the pending list). The crossings ran without mismatch; under
-mismatch the supply-level detector's trip passes 1.08 V in a sample at ss_bcs (startup_trip,
-in the pending list). The figures below come from
+corners (startup_accuracy, in the pending list). The figures below come from
 the run of ``make crossings`` with the benches as committed, except the comparator's three
 rows, which come from its bench rerun alone at the four crossings after its trim switches
 became one multi-finger device a bit (same script, ``run_one`` of scripts/crossings.py); the
@@ -60,34 +58,40 @@ start-up bench now runs at reltol = 1e-5.
      - ff_wcs
      - Limit
    * - bias ready after pd release (us)
-     - 1.08
-     - 0.69
-     - 0.75
-     - 0.98
+     - 1.07
+     - 0.68
+     - 0.74
+     - 0.97
      - 1.5
    * - bias ready after a 1 us supply ramp (us)
-     - 0.84
-     - 0.38
-     - 0.92
+     - 0.90
+     - 0.37
+     - 0.91
      - 0.60
      - 1.5
    * - bias current error at ready, pd release and 1 us ramp (%)
-     - 0.0009
-     - 0.005
+     - 0.0004
      - 0.006
-     - 0.001
+     - 0.009
+     - 0.0015
      - 5
+   * - supply-level detector trip, falling supply with pd low (V)
+     - 0.906
+     - 0.750
+     - 0.974
+     - 0.694
+     - below 1.08
    * - vdd when ready rises on a 100 us ramp with pd low (V)
-     - 0.968
-     - 0.845
-     - 1.009
-     - 0.803
+     - 0.916
+     - 0.756
+     - 0.982
+     - 0.706
      -
    * - bias current error at ready on that ramp (%, unmet)
-     - 12.7
-     - 22.0
-     - 10.6
-     - 40.1
+     - 18.6
+     - 30.4
+     - 14.5
+     - 47.6
      - 5
    * - top-plate switch time constant (ns)
      - 2.78
@@ -150,10 +154,10 @@ start-up bench now runs at reltol = 1e-5.
      - 0.016
      - 0.25
 
-The start-up rows come from the startup bench rerun alone at the four crossings (``run_one``
-of scripts/crossings.py) after the bias cell gained its supply-level detector; the other rows
-were not rerun. On the 100 us ramp the current error misses its 5% at every crossing, as at
-the corners (see the pending list).
+The start-up rows come from the startup bench run alone at the four crossings with the
+configuration of scripts/crossings.py (signoff sim, no mismatch) after the supply-level
+detector lost its resistor; the other rows were not rerun. Under mismatch, make trip-samples
+runs the startup bench at ss_bcs, the crossing with the highest trip (see the datasheet).
 
 The trim step at ss_bcs (0.65 mV) has the same small margin to its lower limit as at the ss
 corner. The pedestal is largest at the fast crossings, where the trim range (code 0 at -37 mV at

@@ -463,11 +463,12 @@ switch's control, beside the model on the same tone with its nominal array and n
        and the comparator's new pair) still stopped at 26.5 us.
      - macro bench at every corner; the sine deck's stop at ss is pending as sine_agreement
 
-Findings from the model, the logic's benches and the flow
----------------------------------------------------------
+Findings from the model, the logic's benches, the flow and the bias cell
+------------------------------------------------------------------------
 
-These came from the runs that built the model, the logic's benches and the flow, each named in
-the last column. They are numbered R1 to R7, apart from the reviews' findings.
+These came from the runs that built the model, the logic's benches and the flow, and from the
+bias cell's benches, each named in the last column. They are numbered R1 to R8, apart from the
+reviews' findings.
 
 .. list-table::
    :header-rows: 1
@@ -536,3 +537,9 @@ the last column. They are numbered R1 to R7, apart from the reviews' findings.
        half-LSB offset is not separated by a run and is not in the model; at the six DC inputs
        the agreement bench reads it as 0 LSB at tt and 0 or 1 LSB at ff (finding 28).
      - unit tests of the shift and its sign; make sine's records, pending as sine_agreement
+   * - R8
+     - The supply-level detector's trip rode on a resistor drop that follows the core current:
+       38 mV rms at ss_bcs, and about one part in 70 never woke at 1.08 V.
+     - high
+     - Two matched diodes without the resistor: 14 mV rms.
+     - startup_trip rows; make trip-samples

@@ -182,8 +182,8 @@ Comparator and bias
   at the centres of 1002, 21, 769, 254, 513 and 510 (18.8 LSB from the end-point line). The
   startup bench ramped over 1 us, shorter than the timer, and the other benches woke at full
   supply, so none showed it. A supply-level detector, a PMOS and an NMOS diode in series with
-  rppd against an eighth of the core current, now holds the ready timer empty until vdd reaches
-  0.85 to 0.98 V over the corners, and make ramp gives trim codes 42 at tt and 43 at ss with all
+  rppd against an eighth of the core current, then held the ready timer empty until vdd reached
+  0.85 to 0.98 V over the corners, and make ramp gave trim codes 42 at tt and 43 at ss with all
   six codes as ideal. The bias current is still 15% to 36% short when ready rises on a 100 us
   ramp, because the output current follows vdd. Three attempts at the 5% row are listed in the
   pending list, and the datasheet asks the host to hold pd high until vdd is in range.
@@ -191,21 +191,33 @@ Comparator and bias
   from a PMOS that added current once the level was good, and ss mismatch sample 2 of the
   startup bench stopped with 'timestep too small' at its pd node 159 ns after release. Without
   the feedback the same sample ran through, so the detector has none.
-- **The supply-level detector trips above the 1.08 V minimum supply in some parts at ss and
-  ss_bcs**, so ready never rises and the macro never wakes. Its trip is the supply at which two
-  diodes and 630 kohm of rppd carry an eighth of the core current; the resistor's drop grows
-  with the core current, whose spread under mismatch at -40 C moves the trip by tens of mV. The
-  startup bench ran its mismatch samples only at tt, ss and ff and the crossings without
-  mismatch, so no such part came up. The startup bench now prints each cell's trip from a DC
-  sweep (trip_vdd for the cell woken from pd, ramp_trip_vdd for the ramped one), the rows
-  startup_trip and startup_trip_ramp hold mean plus three standard deviations below 1.08 V, and
-  make trip-samples runs 30 samples at ss and ss_bcs. At ss_bcs (a clone of commit a5f2a58 with
-  that bench) the woken cell's trip spread 38 mV rms about 0.997 V, sample 1 tripped at 1.090 V
-  and never became ready at 1.08 V, and sample 19's sweep found no operating point at its first
-  point. A mend without the resistor (diodes and copy 1 by 6 um, sink 1 by 8 um) gave 0.974 V
-  and 14.2 mV rms at ss_bcs under make trip-samples, but in the run of .ci/run on commit f7ebfaf
-  the comparator deck at ss (comparator, model and agreement benches) stopped with 'timestep too
-  small' at 113 ns, so it did not land; startup_trip is pending.
+- **The supply-level detector tripped above the 1.08 V minimum supply in some parts at ss_bcs**,
+  so ready never rose and the macro never woke. Its trip was the supply at which two diodes and
+  630 kohm of rppd carried an eighth of the core current. The resistor's drop grows with the
+  core current, whose spread under mismatch at -40 C moved the trip by tens of mV, and the
+  minimum-area copies added to it. The startup bench ran its mismatch samples only at tt, ss
+  and ff (highest 1.048 V, at ss) and the crossings without mismatch, so no part above 1.08 V
+  came up. The startup bench now prints each cell's trip from a DC sweep, and make
+  trip-samples runs it under 30 samples at ss and at ss_bcs. On the old cell (a clone of the
+  landed commit with the new bench) the woken cell's trip at ss_bcs spread 38 mV rms about
+  0.997 V, and sample 1 tripped at 1.090 V and never became ready at 1.08 V; sample 19's DC
+  sweep found no operating point and gave no trip. In a scratch DC deck of the cell and a
+  comparator outside signoff, with the detector's devices four to sixteen times larger but the
+  resistor kept, the spread was still 32 mV rms, and 12.5 mV with the core's devices drawn
+  without mismatch. The stack now has no resistor, and its diodes, copy and sink are 6 to
+  8 um2. make trip-samples gives the woken cell's trip 0.974 V on average at ss_bcs with
+  14.2 mV rms, 0.998 V at the highest, and ready 0.72 to 0.75 us after pd release at 1.08 V
+  (0.941 V, 13.8 mV rms and 1.02 to 1.05 us at ss). The lower trip leaves the bias current
+  further short on a 100 us ramp (35.8% at tt, in the pending list).
+- **With that detector the comparator deck stopped at ss** ('timestep too small' at 113 ns,
+  reported at node pd) in the run of .ci/run on commit f7ebfaf, in the comparator bench and in
+  the model and agreement benches' copies, so their rows gave no value at ss and two planted
+  faults caught nothing. The stop fell in the second run of the code-31 search, 2 mV from the
+  threshold, while the latch regenerated; the new devices had only changed the matrix, and the
+  same run went through with any of a 0.8 or 0.5 ns maximum step, a tighter charge or
+  truncation tolerance or a larger gmin, while itl4 = 100 did not help (ngspice alone on that
+  run). The deck took a 1 ns maximum step since commit 60c7031 and takes 0.5 ns now, which
+  gives the same thresholds, trim steps and noise as 1 ns with the old cell at ss.
 - **An edit of the bias cell dropped its power-down clamps**, and the pd bench read 21 uA at ff
   with the core running. The clamps are back, with one more on the core's gate (1.10 uA).
 

@@ -42,18 +42,21 @@ xst_n2 kick pdi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u
 xmn_kick vbc kick vss vss sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ pulls the core's gate down until current flows
 
 * SUPPLY LEVEL
-* A PMOS and an NMOS diode in series with rppd carry an eighth of the core current only once vdd
-* is about 0.91 V (0.80 to 1.01 V over the corners and crossings). The two thresholds follow what
-* the comparator and the logic need, and the resistor's drop, PTAT with the core current, offsets
-* their fall with temperature. The stack is switched off and the sink is the core's, so the
-* detector draws nothing in power-down. It has no hysteresis: a regenerative feedback stalled
-* the time step at the pd edge of an ss mismatch sample.
-xlv_p lv_p lv_p vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ short enough for weak inversion, so the spread over process stays near 0.16 V
-xlv_r lv_p lv_n vss rppd w=0.5u l=20u b=60 $ about 630 kohm, sets the trip with the sink
-xlv_n lv_n lv_n lv_s vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ matches the PMOS diode
+* A PMOS and an NMOS diode in series carry an eighth of the core current once vdd reaches about
+* two thresholds, which the logic and the comparator also need: 0.84 V at tt, 0.69 to 0.97 V
+* over the corners and crossings, 14 mV rms under mismatch at ss. No resistor sits in the stack,
+* since its drop grows with the core current, whose spread under mismatch moved the trip by tens
+* of mV, while each diode moves by only nVt for each e-fold of the current. The devices are long
+* and wide for matching, 1.6 mV rms of threshold or less each. The detector draws about 1.8 uA
+* at tt, 1.2 V; its stack is switched off in power-down and its sink is the core's, so it then
+* draws nothing.
+* It has no hysteresis: a regenerative feedback stalled the time step at the pd edge of an ss
+* mismatch sample.
+xlv_p lv_d lv_d vdd vdd sg13_lv_pmos w=1u l=6u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long, so that two diodes carry an eighth of the core current at the trip; 6 um2
+xlv_n lv_d lv_d lv_s vss sg13_lv_nmos w=1u l=6u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as the PMOS diode
 xlv_sw lv_s pdb vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long, opens the stack in power-down
-xlv_m lv_sense lv_p vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ copies the stack current
-xlv_sink lv_sense n1 vss vss sg13_lv_nmos w=0.5u l=4u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ an eighth of the core unit, as the sense sink
+xlv_m lv_sense lv_d vdd vdd sg13_lv_pmos w=1u l=6u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ copies the stack current, as the diode
+xlv_sink lv_sense n1 vss vss sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ an eighth of the core unit, 8 um2 for matching
 xlv_pd lv_sense pdi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds the flag low in power-down
 xlv_i1p lv_low lv_sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum inverter
 xlv_i1n lv_low lv_sense vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum inverter

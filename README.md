@@ -43,11 +43,12 @@ of the run of .ci/run on commit 54772e4 at tt, which the run on commit afdacef g
 | trim steps 31 to 32, 32 to 33, 0 to 1 | 1.03, 0.99, 1.03 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
 | comparator decision time at 0.25 mV | 5.3 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 101 uV rms | 200 uV (project row) | comparator, schematic |
-| bias ready after pd release, after the end of a 1 us vdd ramp with pd low | 0.83 us, 0.80 us | at most 1.5 us | startup, schematic |
+| bias ready after pd release, after the end of a 1 us vdd ramp with pd low | 0.82 us, 0.81 us | at most 1.5 us | startup, schematic |
 | bias ready, 10 mismatch samples, tt, ss, ff | 0.52 to 0.84, 1.03 to 1.25, 0.30 to 0.69 us | at most 1.5 us (project row) | startup, schematic, signoff sim at each corner |
-| bias current error when ready rises, after pd release and after the 1 us ramp | 0.0017 %, 0.0017 % | at most 5 % | startup, schematic |
-| vdd when ready rises on a 100 us vdd ramp with pd low, and the bias current error then | 0.911 V, 29.8 % | at most 5 %, not met (signoff/pending) | startup, schematic |
-| trim code and codes after a 10 us vdd ramp with pd low, tt and ss | 42 and 43, the six codes as ideal | | make ramp, extracted array |
+| bias current error when ready rises, after pd release and after the 1 us ramp | 0.0022 %, 0.0022 % | at most 5 % | startup, schematic |
+| supply-level detector trip, falling supply with pd low; highest of 30 mismatch samples at ss_bcs, cell woken from pd and ramped cell | 0.842 V; 0.998 V, 1.002 V | below 1.08 V at 3 sigma (project rows) | startup, schematic; make trip-samples |
+| vdd when ready rises on a 100 us vdd ramp with pd low, and the bias current error then | 0.851 V, 35.8 % | at most 5 %, not met (signoff/pending) | startup, schematic |
+| trim code and codes after a 10 us vdd ramp with pd low, tt and ss | 43 and 43; every code 1 LSB high at tt, the six as ideal at ss | | make ramp, extracted array |
 | power-down current, with the logic's cells on the clamped rail, ff, 1.32 V, 95 C | 1.49 uA: analog blocks 1.40, header 0.060, rest of logic_supply 0.026, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells, CI run of commit 15ee1a8 |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |

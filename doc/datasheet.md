@@ -94,11 +94,12 @@ extracted array and the block schematics.
 | logic power at 16 MHz, converting | | 73.6 uW | | reported | flow, routed logic, typical Liberty |
 | power-down current of vdd and vref, ff, 1.32 V, 95 C, CI run of commit 15ee1a8 | | | 1.49 uA: analog blocks 1.40 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
 | power-down release to the first valid code, CI run of commit 15ee1a8 | 2.12 us (ff) | 2.31 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
-| bias ready after pd release, and after the end of a 1 us vdd ramp with pd low, signoff sim | 0.31 us (ff) | 0.83 us, 0.80 us | 1.22 us (ss) | at most 1.5 us | startup, schematic |
-| bias current error when ready rises, after pd release and after the 1 us ramp, signoff sim | 0.0001% (ff) | 0.0017%, 0.0017% | 0.0073% (ff) | at most 5% | startup, schematic |
-| vdd when ready rises on a 100 us vdd ramp with pd low, signoff sim | 0.847 V (ff) | 0.911 V | 0.984 V (ss) | | startup, schematic |
+| bias ready after pd release, and after the end of a 1 us vdd ramp with pd low, signoff sim | 0.31 us (ff) | 0.82 us, 0.81 us | 1.21 us (ss) | at most 1.5 us | startup, schematic |
+| bias current error when ready rises, after pd release and after the 1 us ramp, signoff sim | 0.0003% (ff) | 0.0022%, 0.0022% | 0.0073% (ff) | at most 5% | startup, schematic |
+| supply-level detector trip, falling supply with pd low, signoff sim | 0.750 V (ff) | 0.842 V | 0.942 V (ss) | below 1.08 V, 3 sigma (project rows) | startup, schematic |
+| vdd when ready rises on a 100 us vdd ramp with pd low, signoff sim | 0.758 V (ff) | 0.851 V | 0.952 V (ss) | | startup, schematic |
 | the same, 10 mismatch samples a corner, signoff sim | 0.800 V (ff) | 0.870 to 0.983 V | 1.048 V (ss) | | startup, schematic |
-| bias current error when ready rises on that 100 us ramp, signoff sim | 14.7% (ss) | 29.8% | 35.9% (ff) | at most 5%, not met | startup, schematic |
+| bias current error when ready rises on that 100 us ramp, signoff sim | 19.4% (ss) | 35.8% | 42.8% (ff) | at most 5%, not met | startup, schematic |
 | bias ready, 10 mismatch samples a corner, signoff sim | 0.30 us (ff) | 0.52 to 0.84 us | 1.25 us (ss) | at most 1.5 us | startup, schematic |
 | spread of the track time constant over vin, from steps | 0.19 ns (ss) | 0.22 ns | 0.27 ns (ff) | 0.5 ns budget | sampler, extracted array |
 | small-signal lag of the tracking sampler over the input range | 8.8 ns (ff) | 10.2 to 10.6 ns | 15.1 ns (ss) | | model bench's lag deck, extracted array |
@@ -202,20 +203,20 @@ The trim search opens the top-plate switch over the grounded bottom plates, as t
 instant does, and runs six binary steps from code 32 with a half-step capacitor switched in, so
 the switch's charge injection is trimmed out together with the comparator's offset.
 
-The bias cell's ready also waits for the supply. A PMOS and an NMOS diode in series with a
-resistor hold its timer empty until vdd reaches 0.91 V at tt (0.85 V at ff, 0.98 V at ss, on a
-100 us ramp), and a drop below that level clears ready and resets the logic. On a slow supply
-ramp with pd low the trim search therefore runs only once the comparator can decide, but the
-bias current is still 15% to 36% below its value at the full supply when ready rises, and the
-trim code found there is kept until the next pd pulse. The host must hold pd high until vdd is
-within its range, and release it only then. The figures of this datasheet hold for that
-sequence and for a supply ramp of 1 us or less.
-
-Under mismatch the trip is not yet clear of the minimum supply. Over the startup bench's ten
-samples a corner (signoff sim with the same draws, the bench's DC part alone) the trip of the
-cell woken from pd is 0.966 V on average at ss with 49 mV rms, 1.062 V at the highest, and make
-trip-samples put one of 30 samples at the crossing ss_bcs at 1.090 V, where ready never rises
-at 1.08 V and the macro does not wake. startup_trip is in the pending list.
+The bias cell's ready also waits for the supply. A PMOS and an NMOS diode in series, against an
+eighth of the core current, hold its timer empty until vdd reaches about two thresholds, and a
+drop below that level clears ready and resets the logic. On a falling supply with pd low
+(startup bench, signoff sim) the trip is 0.842 V at tt, 0.942 V at ss and 0.750 V at ff, and
+0.906, 0.750, 0.974 and 0.694 V at the crossings ss_hot, ff_low_hot, ss_bcs and ff_wcs. Under 30
+fixed-seed mismatch samples (`make trip-samples`) the trip of the cell woken from pd spreads by
+13.8 mV rms about 0.941 V at ss and by 14.2 mV rms about 0.974 V at ss_bcs, 0.998 V at the
+highest, and every sample is ready 0.72 to 1.05 us after pd release at 1.08 V. The mean plus
+four standard deviations, 1.031 V at ss_bcs, stays below the minimum supply. On a slow supply
+ramp with pd low the trim search therefore waits for the detector, but the bias
+current is still 19% to 43% below its value at the full supply when ready rises on a 100 us
+ramp, and the trim code found there is kept until the next pd pulse. The host must hold pd high
+until vdd is within its range, and release it only then. The figures of this datasheet hold for
+that sequence and for a supply ramp of 1 us or less.
 
 `make ramp` runs the whole macro (extracted array, other blocks on their schematics, the logic
 as RTL under d_cosim) on a 10 us supply ramp from 0 V with pd held low, and converts the six
@@ -223,10 +224,12 @@ inputs of the macro bench once the supply is up. Figures from make ramp outside 
 
 | corner | bias ready at vdd | ready at vdd | trim code | six codes |
 |---|---|---|---|---|
-| tt | 0.993 V | 1.067 V | 42 | 1002, 21, 769, 254, 513, 510 |
-| ss | 1.08 V, after the ramp | 1.08 V | 43 | 1002, 21, 769, 254, 513, 510 |
+| tt | 0.941 V | 1.014 V | 43 | 1003, 22, 770, 255, 514, 511 |
+| ss | 1.054 V | 1.08 V, after the ramp | 43 | 1002, 21, 769, 254, 513, 510 |
 
-Both trim codes equal those found on a wake at the full supply.
+At ss the trim code is the one found on a wake at the full supply. At tt the search runs while
+vdd rises from 0.94 to 1.01 V and ends one step above the 42 of a wake at 1.2 V, and every code
+reads 1 LSB high; the ramp lies outside the documented power-up sequence.
 
 ## Area
 

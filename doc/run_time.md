@@ -99,12 +99,19 @@ minutes, so it shows nothing against the budget. Its startup bench took 54.5 run
 minutes for 33 runs. `make ramp`, outside CI, took about 22 CPU minutes a corner for its 20 us
 of whole macro (signoff sim at tt and ss side by side, with other simulations on the machine).
 
-The startup bench also sweeps each bias cell's supply from 1.32 V down to 0.6 V in 4 mV steps
-with pd low, for the supply-level detector's trip: about 10 CPU seconds a run (the deck's DC
-part alone at tt, outside signoff, on a trial cell of the same size), so about 6 CPU minutes
-for its 33 runs. `make trip-samples`, outside CI, runs the bench under 30 samples at ss and at
-ss_bcs; with the trial cell its 62 runs took 156 run-folder minutes and 20 minutes of wall time
-on the 8 cores. It exits non-zero while startup_accuracy and startup_trip miss there.
+The startup bench now also sweeps each bias cell's supply from 1.32 V down to 0.6 V in 4 mV
+steps with pd low, for the supply-level detector's trip. The two sweeps took 9.2 CPU seconds of
+analysis (10.6 s of wall time) in the deck's DC part run alone at tt, outside signoff, so its
+33 runs add about 6 CPU minutes to a whole run. `make trip-samples`, outside CI, runs the bench
+under 30 mismatch samples at ss and at the crossing ss_bcs: its 62 runs took 156 run-folder
+minutes and 20.2 minutes of wall time on the 8 cores, with one other simulation beside it for
+about 3 minutes. It exits non-zero, since the 100 us ramp's current error misses its row there.
+
+The comparator deck now takes a 0.5 ns maximum step in place of 1 ns, since one of its search
+runs stopped at ss with the present bias cell (Design failures, section "Comparator and
+bias"). Its ss deck took 255 CPU seconds against 234 at 0.8 ns and 235 at 1 ns with the old
+cell (ngspice alone, the three side by side), so its 15 runs in a CI run add about 5 CPU
+minutes.
 
 A trial that did not land: ngspice sets trtol = 1 wherever XSPICE devices are present (the
 d_cosim logic and the bench flops), which the macro and offset decks hold, so the trial of
