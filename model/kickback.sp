@@ -42,8 +42,8 @@ xcomp top vcm clk comp_en 0 0 0 t3 0 vdd 0 vbp comp vdd 0 comparator
 
 .nodeset v(vcm)=0.5 v(top)=0.5
 
-* 1 ns maximum step, as in the comparator bench; the two thresholds came out the same as at
-* 0.2 ns at tt, ss and ff (against the run of .ci/run on commit 54772e4)
+* 1 ns maximum step; the two thresholds came out the same as at 0.2 ns at tt, ss and ff
+* (against the run of .ci/run on commit 54772e4)
 .tran 20p 134.5n 0 1n
 
 .control

@@ -35,21 +35,21 @@ of the run of .ci/run on commit 54772e4 at tt, which the run on commit afdacef g
 | valid conversions from power-down release | 6 of 6 | at least 6 | macro, extracted array |
 | codes for the centres of 1002, 21, 769, 254, 513, 510 | 1002, 21, 769, 254, 513, 510 | within 32 LSB | macro, extracted array |
 | distance from the end-point line | 0 LSB | at most 1 LSB | macro, extracted array |
-| power from vdd and vref at 1 MS/s, with logic_supply's rail capacitor | 35.3 uW | at most 100 uW | macro, extracted array, CI run of commit 15ee1a8 |
-| power-down release to first valid code | 2.31 us | at most 5 us (3 us stretch) | macro, extracted array, CI run of commit 15ee1a8 |
+| power from vdd and vref at 1 MS/s, with logic_supply's rail capacitor | 36.3 uW | at most 100 uW | macro, extracted array, CI run of commit cb7465d |
+| power-down release to first valid code | 2.31 us | at most 5 us (3 us stretch) | macro, extracted array, CI run of commit cb7465d |
 | trim code found at wake-up | 42 | | macro, extracted array |
-| comparator offset after trim, 10 mismatch samples | -0.36 to 0.60 mV | within 2 mV | offset, extracted array, CI run of commit 15ee1a8 |
-| comparator offset at code 32, 10 mismatch samples | -12.7 to -8.6 mV | reported | offset, extracted array, CI run of commit 15ee1a8 |
+| comparator offset after trim, 10 mismatch samples | -0.32 to 0.42 mV | within 2 mV | offset, extracted array, CI run of commit cb7465d |
+| comparator offset at code 32, 10 mismatch samples | -10.6 to -8.0 mV | reported | offset, extracted array, CI run of commit cb7465d |
 | trim steps 31 to 32, 32 to 33, 0 to 1 | 1.03, 0.99, 1.03 mV | 0.6 to 1.4 mV (project rows) | comparator, schematic |
 | comparator decision time at 0.25 mV | 5.3 ns | 25 ns (project row) | comparator, schematic |
 | comparator noise (an estimate from .noise) | 101 uV rms | 200 uV (project row) | comparator, schematic |
 | bias ready after pd release, after the end of a 1 us vdd ramp with pd low | 0.82 us, 0.81 us | at most 1.5 us | startup, schematic |
-| bias ready, 10 mismatch samples, tt, ss, ff | 0.52 to 0.84, 1.03 to 1.25, 0.30 to 0.69 us | at most 1.5 us (project row) | startup, schematic, signoff sim at each corner |
+| bias ready, 10 mismatch samples, tt, ss, ff | 0.55 to 0.88, 1.03 to 1.23, 0.30 to 0.68 us | at most 1.5 us (project row) | startup, schematic, CI run of commit cb7465d |
 | bias current error when ready rises, after pd release and after the 1 us ramp | 0.0022 %, 0.0022 % | at most 5 % | startup, schematic |
 | supply-level detector trip, falling supply with pd low; highest of 30 mismatch samples at ss_bcs, cell woken from pd and ramped cell | 0.842 V; 0.998 V, 1.002 V | below 1.08 V at 3 sigma (project rows) | startup, schematic; make trip-samples |
 | vdd when ready rises on a 100 us vdd ramp with pd low, and the bias current error then | 0.851 V, 35.8 % | at most 5 %, not met (signoff/pending) | startup, schematic |
 | trim code and codes after a 10 us vdd ramp with pd low, tt and ss | 43 and 43; every code 1 LSB high at tt, the six as ideal at ss | | make ramp, extracted array |
-| power-down current, with the logic's cells on the clamped rail, ff, 1.32 V, 95 C | 1.49 uA: analog blocks 1.40, header 0.060, rest of logic_supply 0.026, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells, CI run of commit 15ee1a8 |
+| power-down current, with the logic's cells on the clamped rail, ff, 1.32 V, 95 C | 1.49 uA: analog blocks 1.40, header 0.060, rest of logic_supply 0.026, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells, CI run of commit cb7465d |
 | track time constant spread over vin | 0.22 ns | 0.5 ns budget | sampler, extracted array |
 | top-plate switch time constant, off-current | 1.9 ns, 0.24 nA | 5 ns, 20 nA (project rows) | sampler, extracted array |
 | top plate and sampled error 230 ns into a track that lifts the bottom plates from 0 to 0.98 V | 0.0001 mV, 0.0017 mV | 0.24 mV (project rows) | sampler, extracted array |

@@ -61,7 +61,8 @@ Every figure below comes from one sign-off run on a clean clone, the run of .ci/
 wherever they were compared (the transistors' six codes at every corner in the agreement bench,
 the model, offset, rail and comparator benches, and the wake and end-point figures of the
 stretch rows) but the comparator's decision time, which the comparator deck's 1 ns maximum
-step moves by up to 0.05 ns; the decision-time row is that run's. Against the CI run of commit f6630c1 it adds the
+step moved by up to 0.05 ns; the decision-time row is that run's, and the deck's present 0.5 ns
+maximum step gives it again to the digits shown (CI run of commit cb7465d). Against the CI run of commit f6630c1 it adds the
 comparator's 32 um pair with 25 fF of estimated wiring on each integrating node, bottom-plate
 TGs 1.5 times wider and the model's lag read at every input level. The source column says whether a figure comes
 from the model, the schematic or the extracted layout. The array is drawn, so every
@@ -84,23 +85,23 @@ extracted array and the block schematics.
 | codes for the centres of 1002, 21, 769, 254, 513 and 510 | 1001, 21, 768, 253, 512, 509 (ff) | as ideal | as ideal | within 32 LSB | macro, extracted array |
 | offset and gain error of the end-point line through the six codes | 0 LSB, 0 %FS | 0 LSB, 0 %FS | 0 LSB, 0 %FS | reported | macro, extracted array |
 | largest code difference, model against transistors, at the six inputs | 0 LSB | 0 LSB | 1 LSB (ff) | at most 1 LSB | agreement, extracted array |
-| comparator offset after the trim search, 10 mismatch samples a corner, CI run of commit 15ee1a8 | -0.36 mV (tt) | -0.36 to +0.60 mV | +0.82 mV (ff) | within 2 mV | offset, extracted array |
-| comparator offset at trim code 32, 10 mismatch samples a corner, CI run of commit 15ee1a8 | -16.7 mV (ff) | -12.7 to -8.6 mV | -5.8 mV (ss) | reported | offset, extracted array |
+| comparator offset after the trim search, 10 mismatch samples a corner, CI run of commit cb7465d | -0.44 mV (ff) | -0.32 to +0.42 mV | +0.49 mV (ff) | within 2 mV | offset, extracted array |
+| comparator offset at trim code 32, 10 mismatch samples a corner, CI run of commit cb7465d | -13.9 mV (ff) | -10.6 to -8.0 mV | -5.8 mV (ss) | reported | offset, extracted array |
 | trim code found at wake-up, without mismatch | 42 (tt) | 42 | 43 (ss, ff) | | macro, extracted array |
 | trim step, codes 31 to 32, 32 to 33 and 0 to 1 | 0.67 mV (ss) | 0.99 to 1.03 mV | 1.24 mV (ff) | 0.6 to 1.4 mV | comparator, schematic |
 | comparator noise, an estimate from .noise | 73 uV rms (ss) | 101 uV rms | 124 uV rms (ff) | at most 200 uV rms | comparator, schematic |
 | comparator decision time, 0.25 mV beyond the threshold, run of afdacef | 3.7 ns (ff) | 5.3 ns | 10.0 ns (ss) | at most 25 ns | comparator, schematic |
-| power from vdd and vref at 1 MS/s, logic excluded, logic_supply included, CI run of commit 15ee1a8 | 26.2 uW (ss) | 35.3 uW | 74.8 uW (ff) | at most 100 uW at tt | macro, extracted array |
+| power from vdd and vref at 1 MS/s, logic excluded, logic_supply included, CI run of commit cb7465d | 26.6 uW (ss) | 36.3 uW | 76.3 uW (ff) | at most 100 uW at tt | macro, extracted array |
 | logic power at 16 MHz, converting | | 73.6 uW | | reported | flow, routed logic, typical Liberty |
-| power-down current of vdd and vref, ff, 1.32 V, 95 C, CI run of commit 15ee1a8 | | | 1.49 uA: analog blocks 1.40 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
-| power-down release to the first valid code, CI run of commit 15ee1a8 | 2.12 us (ff) | 2.31 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
+| power-down current of vdd and vref, ff, 1.32 V, 95 C, CI run of commit cb7465d | | | 1.49 uA: analog blocks 1.40 uA, header 0.060 uA, rest of logic_supply 0.026 uA, cells under 0.001 uA | at most 2 uA | pd, extracted array and the logic's cells |
+| power-down release to the first valid code, CI run of commit cb7465d | 2.12 us (ff) | 2.31 us | 2.50 us (ss) | at most 5 us (3 us stretch) | macro, extracted array |
 | bias ready after pd release, and after the end of a 1 us vdd ramp with pd low, signoff sim | 0.31 us (ff) | 0.82 us, 0.81 us | 1.21 us (ss) | at most 1.5 us | startup, schematic |
 | bias current error when ready rises, after pd release and after the 1 us ramp, signoff sim | 0.0003% (ff) | 0.0022%, 0.0022% | 0.0073% (ff) | at most 5% | startup, schematic |
 | supply-level detector trip, falling supply with pd low, signoff sim | 0.750 V (ff) | 0.842 V | 0.942 V (ss) | below 1.08 V, 3 sigma (project rows) | startup, schematic |
 | vdd when ready rises on a 100 us vdd ramp with pd low, signoff sim | 0.758 V (ff) | 0.851 V | 0.952 V (ss) | | startup, schematic |
-| the same, 10 mismatch samples a corner, signoff sim | 0.800 V (ff) | 0.870 to 0.983 V | 1.048 V (ss) | | startup, schematic |
+| the same, 10 mismatch samples a corner, CI run of commit cb7465d | 0.741 V (ff) | 0.836 to 0.871 V | 0.973 V (ss) | | startup, schematic |
 | bias current error when ready rises on that 100 us ramp, signoff sim | 19.4% (ss) | 35.8% | 42.8% (ff) | at most 5%, not met | startup, schematic |
-| bias ready, 10 mismatch samples a corner, signoff sim | 0.30 us (ff) | 0.52 to 0.84 us | 1.25 us (ss) | at most 1.5 us | startup, schematic |
+| bias ready, 10 mismatch samples a corner, CI run of commit cb7465d | 0.30 us (ff) | 0.55 to 0.88 us | 1.23 us (ss) | at most 1.5 us | startup, schematic |
 | spread of the track time constant over vin, from steps | 0.19 ns (ss) | 0.22 ns | 0.27 ns (ff) | 0.5 ns budget | sampler, extracted array |
 | small-signal lag of the tracking sampler over the input range | 8.8 ns (ff) | 10.2 to 10.6 ns | 15.1 ns (ss) | | model bench's lag deck, extracted array |
 | top-plate switch time constant with the array on the top plate | 1.0 ns (ff) | 1.9 ns | 4.7 ns (ss) | at most 5 ns | sampler, extracted array |
@@ -108,11 +109,13 @@ extracted array and the block schematics.
 | antenna diode cells on clk, pd, bias_ready and comp of the routed logic | | 0 | | 0 | flow, routed logic |
 | route violations, DRC markers, LVS errors of the routed logic | | 0, 0, 0 | | 0 | flow, routed logic |
 
-The power at ff is 31 uW above that of the CI run of commit 0e89eb4, whose macro had no
+The power at ff is 32 uW above that of the CI run of commit 0e89eb4, whose macro had no
 logic_supply. The rail capacitor's gate leakage flows only while the rail is on. A block deck
 of logic_supply (outside CI, schematic) put it at 2.3 uA at tt, 0.19 uA at ss and 23.5 uA at
-ff, about 31 uW at 1.32 V, which accounts for the rise; it was not separated in the macro
-itself. The power row holds at tt.
+ff, about 31 uW at 1.32 V, which accounts for most of the rise; it was not separated in the
+macro itself. The supply-level detector without its resistor draws more than the one before
+it, and the power rose by 1.0 uW at tt, 0.4 uW at ss and 1.5 uW at ff between the CI runs of
+commits 15ee1a8 and cb7465d. The power row holds at tt.
 
 Noise figures are estimates. ngspice's devices are silent in transient, so the comparator's
 noise comes from .noise with the comparator held in its integration phase, integrated up to
@@ -194,10 +197,10 @@ so the top plate rests at vcm.
 
 | step | time |
 |---|---|
-| pd falls to the bias cell's ready | 0.30 to 1.25 us over the corners and 10 mismatch samples each (startup bench, signoff sim) |
+| pd falls to the bias cell's ready | 0.30 to 1.23 us over the corners and 10 mismatch samples each (startup bench, CI run of commit cb7465d) |
 | synchroniser, then the trim search of 8 cycles | 10 cycles, 0.63 us (the logic's cycle count) |
 | first conversion to valid | 15 cycles, 0.94 us (the logic's cycle count) |
-| pd release to the first valid code | 2.12 us (ff), 2.31 us (tt), 2.50 us (ss) (macro bench, CI run of commit 15ee1a8) |
+| pd release to the first valid code | 2.12 us (ff), 2.31 us (tt), 2.50 us (ss) (macro bench, CI run of commit cb7465d) |
 
 The trim search opens the top-plate switch over the grounded bottom plates, as the sampling
 instant does, and runs six binary steps from code 32 with a half-step capacitor switched in, so

@@ -27,21 +27,21 @@ held to two cores, and the minutes of each bench summed over its run folders
 one thread each). Where more simulations ran than cores, that table counts their wall time,
 which exceeds their CPU time.
 
-| runs of | count | minutes, CI run of 2acf0de | minutes, CI run of 0e89eb4 | minutes, run of f6630c1, shared machine | minutes, run of 54772e4 |
-|---|---|---|---|---|---|
-| offset, 10 samples at each corner | 30 | 204.7 | 128.3 | 269.3 | 152.2 |
-| agreement: macro and block decks | 3 | 41.1 | 70.3 (39.5 CPU) | 125.3 | 203.9 |
-| model: block decks, draws, tones | 3 | 19.0 | 41.8 (21.4 CPU) | 91.0 | 61.4 |
-| startup, nominal and 10 samples at each corner | 33 | 36.7 | 25.3 | 34.1 | 76.4 |
-| macro | 3 | 21.5 | 19.9 | 38.6 | 34.4 |
-| pd, ff | 1 | 11.0 | 11.9 (7.8 CPU) | 21.8 | 11.3 |
-| rail, tt | 1 | | | 14.8 | 27.6 |
-| comparator, sampler, flow, logic, the array's configuration | 11 | 13.5 | 15.1 | 18.3 | 49.4 |
-| planted faults | 7 | 25.6 | 25.3 | 29.7 | 45.3 |
-| total of the table | 91 | 373.0 | 338.1 | 642.9 | 661.7 |
-| whole run: wall time on 8 cores | | 3431 s | 2412 s | 5007 s | 5728 s |
-| whole run: CPU minutes | | 367.6 | 277.8 | 405.9 | 418.2 |
-| two cores, an estimate (CPU minutes over two) | | 184 minutes | 139 minutes | 203 minutes | 209 minutes |
+| runs of | count | minutes, CI run of 2acf0de | minutes, CI run of 0e89eb4 | minutes, run of f6630c1, shared machine | minutes, run of 54772e4 | minutes, run of cb7465d |
+|---|---|---|---|---|---|---|
+| offset, 10 samples at each corner | 30 | 204.7 | 128.3 | 269.3 | 152.2 | 299.0 |
+| agreement: macro and block decks | 3 | 41.1 | 70.3 (39.5 CPU) | 125.3 | 203.9 | 115.3 |
+| model: block decks, draws, tones | 3 | 19.0 | 41.8 (21.4 CPU) | 91.0 | 61.4 | 89.2 |
+| startup, nominal and 10 samples at each corner | 33 | 36.7 | 25.3 | 34.1 | 76.4 | 65.0 |
+| macro | 3 | 21.5 | 19.9 | 38.6 | 34.4 | 57.2 |
+| pd, ff | 1 | 11.0 | 11.9 (7.8 CPU) | 21.8 | 11.3 | 12.9 |
+| rail, tt | 1 | | | 14.8 | 27.6 | 33.0 |
+| comparator, sampler, flow, logic, the array's configuration | 11 | 13.5 | 15.1 | 18.3 | 49.4 | 28.5 |
+| planted faults | 7 | 25.6 | 25.3 | 29.7 | 45.3 | 60.4 |
+| total of the table | 91 | 373.0 | 338.1 | 642.9 | 661.7 | 760.7 |
+| whole run: wall time on 8 cores | | 3431 s | 2412 s | 5007 s | 5728 s | 6247 s |
+| whole run: CPU minutes | | 367.6 | 277.8 | 405.9 | 418.2 | 666.9 |
+| two cores, an estimate (CPU minutes over two) | | 184 minutes | 139 minutes | 203 minutes | 209 minutes | 333 minutes |
 
 The run of .ci/run on a clean clone of commit f6630c1 added the rail bench at tt and the model's
 held-input and kickback decks, and two to three other simulations ran beside it throughout, so
@@ -112,6 +112,15 @@ runs stopped at ss with the present bias cell (Design failures, section "Compara
 bias"). Its ss deck took 255 CPU seconds against 234 at 0.8 ns and 235 at 1 ns with the old
 cell (ngspice alone, the three side by side), so its 15 runs in a CI run add about 5 CPU
 minutes.
+
+The run of .ci/run on a clean clone of commit cb7465d (green, hurrywake SIGNOFF OPEN on
+startup_accuracy alone, faults 3 of 3) had the machine to itself and took 6247 s and 666.9 CPU
+minutes. Its host was slower than that of the run of 54772e4: one offset sample (tt sample 1,
+the CI deck rerun with ngspice alone, one other simulation beside it) took 562 CPU seconds, and
+537 with the bias cell of commit 4c72a2f in its place, against about 300 s of run-folder time
+a sample in the run of 54772e4 (152.2 minutes for 30) with eight runs side by side. The rail
+bench started 54 minutes in and ended 17 minutes before the end, and the planted faults took
+those last 17 minutes.
 
 A trial that did not land: ngspice sets trtol = 1 wherever XSPICE devices are present (the
 d_cosim logic and the bench flops), which the macro and offset decks hold, so the trial of
