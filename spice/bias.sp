@@ -43,17 +43,14 @@ xmn_kick vbc kick vss vss sg13_lv_nmos w=0.3u l=1u as=0.087p ad=0.087p ps=1.18u 
 
 * SUPPLY LEVEL
 * A PMOS and an NMOS diode in series carry an eighth of the core current once vdd reaches about
-* two thresholds, which the logic and the comparator also need: 0.84 V at tt, 0.69 to 0.97 V
-* over the corners and crossings, 14 mV rms under mismatch at ss. No resistor sits in the stack,
-* since its drop grows with the core current, whose spread under mismatch moved the trip by tens
-* of mV, while each diode moves by only nVt for each e-fold of the current. The devices are long
-* and wide for matching, 1.6 mV rms of threshold or less each. The detector draws about 1.8 uA
-* at tt, 1.2 V; its stack is switched off in power-down and its sink is the core's, so it then
-* draws nothing.
-* It has no hysteresis: a regenerative feedback stalled the time step at the pd edge of an ss
+* two thresholds, which the logic and the comparator also need. The stack has no resistor,
+* because its drop follows the core current, whose spread under mismatch would move the trip by
+* tens of mV, while a diode moves by only nVt for each e-fold of its current. The stack is
+* switched off in power-down and the sink is the core's, so nothing flows then. There is no
+* hysteresis, because a regenerative feedback stalled the time step at the pd edge of an ss
 * mismatch sample.
-xlv_p lv_d lv_d vdd vdd sg13_lv_pmos w=1u l=6u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long, so that two diodes carry an eighth of the core current at the trip; 6 um2
-xlv_n lv_d lv_d lv_s vss sg13_lv_nmos w=1u l=6u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as the PMOS diode
+xlv_p lv_d lv_d vdd vdd sg13_lv_pmos w=1u l=6u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long, so that two diodes carry an eighth of the core current at the trip; 6 um2, threshold 0.9 mV rms
+xlv_n lv_d lv_d lv_s vss sg13_lv_nmos w=1u l=6u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as the PMOS diode, threshold 1.6 mV rms
 xlv_sw lv_s pdb vss vss sg13_lv_nmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long, opens the stack in power-down
 xlv_m lv_sense lv_d vdd vdd sg13_lv_pmos w=1u l=6u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ copies the stack current, as the diode
 xlv_sink lv_sense n1 vss vss sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ an eighth of the core unit, 8 um2 for matching
