@@ -213,11 +213,11 @@ Comparator and bias
   reported at node pd) in the run of .ci/run on commit f7ebfaf, in the comparator bench and in
   the model and agreement benches' copies, so their rows gave no value at ss and two planted
   faults caught nothing. The stop fell in the second run of the code-31 search, 2 mV from the
-  threshold, while the latch regenerated; the new devices had only changed the matrix, and the
-  same run went through with any of a 0.8 or 0.5 ns maximum step, a tighter charge or
-  truncation tolerance or a larger gmin, while itl4 = 100 did not help (ngspice alone on that
-  run). The deck took a 1 ns maximum step since commit 60c7031 and takes 0.5 ns now, which
-  gives the same thresholds, trim steps and noise as 1 ns with the old cell at ss.
+  threshold, while the latch regenerated and pd itself sat at 0.2 nV. The same run went through
+  with any of a 0.8 or 0.5 ns maximum step, a tighter charge or truncation tolerance or a
+  larger gmin, while itl4 = 100 did not help (ngspice alone on that run). The deck took a 1 ns
+  maximum step since commit 60c7031 and takes 0.5 ns now, which gives the same thresholds, trim
+  steps and noise as 1 ns with the old cell at ss.
 - **An edit of the bias cell dropped its power-down clamps**, and the pd bench read 21 uA at ff
   with the core running. The clamps are back, with one more on the core's gate (1.10 uA).
 
