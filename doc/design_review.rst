@@ -538,8 +538,8 @@ reviews' findings.
        the agreement bench reads it as 0 LSB at tt and 0 or 1 LSB at ff (finding 28).
      - unit tests of the shift and its sign; make sine's records, pending as sine_agreement
    * - R8
-     - The supply-level detector's trip rode on a resistor drop that follows the core current:
-       38 mV rms at ss_bcs, and about one part in 70 never woke at 1.08 V.
+     - The supply-level detector's trip rode on a resistor drop that follows the core current,
+       38 mV rms at ss_bcs, so about one part in 70 never woke at 1.08 V.
      - high
-     - Two matched diodes without the resistor: 14 mV rms.
+     - Two matched diodes, no resistor: 14 mV rms.
      - startup_trip rows; make trip-samples
