@@ -109,9 +109,9 @@ about 3 minutes. It exits non-zero, since the 100 us ramp's current error misses
 
 The comparator deck now takes a 0.5 ns maximum step in place of 1 ns, since one of its search
 runs stopped at ss with the present bias cell (Design failures, section "Comparator and
-bias"). Its ss deck took 255 CPU seconds against 234 at 0.8 ns and 235 at 1 ns with the old
-cell (ngspice alone, the three side by side), so its 15 runs in a CI run add about 5 CPU
-minutes.
+bias"). With the present cell its ss deck took 255 CPU seconds at 0.5 ns and 234 at 0.8 ns,
+and with the old cell 235 at 1 ns (ngspice alone, the three side by side), so its 15 runs in a
+CI run add about 5 CPU minutes.
 
 The run of .ci/run on a clean clone of commit cb7465d (green, hurrywake SIGNOFF OPEN on
 startup_accuracy alone, faults 3 of 3) had the machine to itself and took 6247 s and 666.9 CPU
